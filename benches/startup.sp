@@ -1,0 +1,37 @@
+pawl-bridge startup: power-up from zero and again after a 10 us dropout, code chosen at 27 C
+.include ../spice/pawl_bridge.spice
+.include ramp.spice
+xdut vdd 0 trim0 trim1 trim2 trim3 vref pawl_bridge
+cload vref 0 10p
+
+.control
+set corner_temp = $temp
+
+* code nearest 1.00 V at 27 C, on the steady supply
+option temp=27
+let best = 8
+let error = 1
+let n = 0
+while n < 16
+  alterparam code = $&n
+  reset
+  op
+  if abs(v(vref) - 1) < error
+    let error = abs(v(vref) - 1)
+    let best = n
+  end
+  let n = n + 1
+end
+alterparam code = $&best
+reset
+let code_27c = best
+print code_27c
+
+option temp=$corner_temp
+save v(vref) v(vdd)
+tran 20n 220u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.data v(vref) v(vdd)
+.endc
+.end

@@ -1,0 +1,7 @@
+* a steady supply through its source resistance, code pins at CMOS levels
+.include code.spice
+vsupply supply 0 {vdd}
+vtrim0 drive0 0 {bit0*vdd}
+vtrim1 drive1 0 {bit1*vdd}
+vtrim2 drive2 0 {bit2*vdd}
+vtrim3 drive3 0 {bit3*vdd}

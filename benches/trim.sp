@@ -1,0 +1,44 @@
+pawl-bridge trim: VREF at 27 C for every code, and the code nearest 1.00 V
+.include ../spice/pawl_bridge.spice
+.include static.spice
+xdut vdd 0 trim0 trim1 trim2 trim3 vref pawl_bridge
+cload vref 0 10p
+
+* a test current through the selected path of the tree, off while the code is chosen
+itest 0 xdut.xloops.tap dc 0
+
+.control
+* vectors made before the first analysis stay in the const plot, so later analyses keep them
+let best = 8
+let vout_v = 0
+let tap_before = 0
+let node_before = 0
+let path_kohm = 0
+let error = 1
+let n = 0
+while n < 16
+  alterparam code = $&n
+  reset
+  op
+  if abs(v(vref) - 1) < error
+    let error = abs(v(vref) - 1)
+    let best = n
+  end
+  let n = n + 1
+end
+
+alterparam code = $&best
+reset
+op
+let vout_v[0] = v(vref)
+print best vout_v
+
+* the path from the selected tap to TAP, from the drop across it at 100 nA
+let tap_before[0] = v(xdut.xloops.tap)
+let node_before[0] = v(xdut.xloops.xtrim.t$&best)
+alter itest dc = 100n
+op
+let path_kohm[0] = ((v(xdut.xloops.tap) - tap_before) - (v(xdut.xloops.xtrim.t$&best) - node_before))/100n/1e3
+print path_kohm
+.endc
+.end

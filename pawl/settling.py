@@ -1,0 +1,122 @@
+"""Settling of an output after a supply ramp, one window a ramp."""
+
+import argparse
+
+import numpy as np
+
+from . import MeasurementError, run
+from .waveform import read, require_real, require_scale
+
+TOLERANCE = 0.01
+QUIET_FRACTION = 0.1
+QUIET_SHARE = 0.25
+
+
+def settle(time, voltage, start, end, tolerance=TOLERANCE):
+    """Return (settling time in us, final value in V) for one window.
+
+    The final value is the output at the end of the window. The settling time
+    runs from start to the last time in the window at which the output lies
+    more than tolerance |final| from it, found by linear interpolation between
+    samples.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.ndim != 1:
+        raise MeasurementError("time and voltage must be vectors of one length")
+    if len(time) < 2:
+        raise MeasurementError("the run needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise MeasurementError("the run holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("the time does not increase")
+    if not end > start:
+        raise MeasurementError(f"the window ends at {end:g} s, not after its start at {start:g} s")
+    # a window given in round figures may miss the run's own end by rounding
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - slack or end > time[-1] + slack:
+        raise MeasurementError(
+            f"the window {start:g} s to {end:g} s is not inside the run ({time[0]:g} to {time[-1]:g} s)"
+        )
+    start = max(start, time[0])
+    end = min(end, time[-1])
+
+    final = float(np.interp(end, time, voltage))
+    band = tolerance * abs(final)
+    if band == 0:
+        raise MeasurementError(f"the output is zero at {end:g} s, so it has no settling band")
+
+    # window samples, with the ends interpolated
+    inside = (time > start) & (time < end)
+    window_time = np.concatenate(([start], time[inside], [end]))
+    window_voltage = np.concatenate(([np.interp(start, time, voltage)], voltage[inside], [final]))
+    error = window_voltage - final
+
+    quiet = window_time >= end - QUIET_FRACTION * (end - start)
+    if np.any(np.abs(error[quiet]) > QUIET_SHARE * band):
+        worst = float(np.max(np.abs(error[quiet])))
+        raise MeasurementError(
+            f"the output still moves in the last {QUIET_FRACTION:.0%} of the window "
+            f"{start:g} s to {end:g} s ({worst:.3g} V from its final {final:.6g} V)"
+        )
+
+    outside = np.flatnonzero(np.abs(error) > band)
+    if len(outside) == 0:
+        return 0.0, final
+    last = outside[-1]
+    # the last point outside is never the window end, whose error is zero
+    edge = band if error[last] > 0 else -band
+    share = (error[last] - edge) / (error[last] - error[last + 1])
+    crossing = window_time[last] + share * (window_time[last + 1] - window_time[last])
+    return (crossing - start) * 1e6, final
+
+
+def settle_windows(time, voltage, starts, ends, tolerance=TOLERANCE):
+    """Settle every window in order; windows must not overlap."""
+    if len(starts) == 0 or len(starts) != len(ends):
+        raise MeasurementError(f"{len(starts)} starts and {len(ends)} ends do not make windows")
+    for index in range(1, len(starts)):
+        if starts[index] < ends[index - 1]:
+            raise MeasurementError(
+                f"window {index + 1} starts at {starts[index]:g} s, before window {index} ends"
+            )
+    return [settle(time, voltage, start, end, tolerance) for start, end in zip(starts, ends)]
+
+
+def _times(text):
+    try:
+        values = [float(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of times") from None
+    if not all(np.isfinite(values)):
+        raise argparse.ArgumentTypeError(f"{text!r} holds a time that is not finite")
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m pawl.settling",
+        description="Settling time and final value of a wrdata transient, one window a ramp.",
+    )
+    parser.add_argument("file", help="wrdata file of a .tran run")
+    parser.add_argument("--starts", type=_times, required=True, help="ramp starts in s, comma-separated")
+    parser.add_argument("--ends", type=_times, required=True, help="window ends in s, comma-separated")
+    parser.add_argument("--vector", help="output vector (default: the first)")
+    arguments = parser.parse_args(argv)
+
+    def measure():
+        waveform = read(arguments.file)
+        require_scale(waveform, "time", arguments.file)
+        name = arguments.vector or waveform.first_name()
+        voltage = require_real(waveform.vector(name), name, arguments.file)
+        lines = []
+        for settling, final in settle_windows(waveform.scale, voltage, arguments.starts, arguments.ends):
+            lines.append(("settle_us", settling))
+            lines.append(("vout_end_v", final))
+        return lines
+
+    return run(measure, parser.prog)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

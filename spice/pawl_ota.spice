@@ -1,0 +1,5 @@
+* balancing ota: input pair and the stages around it
+.subckt pawl_ota VDD VSS PBIAS2 INP INM OUT
+xpair INP INM D1 D2 TAIL pawl_ota_pair
+xstages VDD VSS PBIAS2 TAIL D1 D2 OUT pawl_ota_stages
+.ends pawl_ota

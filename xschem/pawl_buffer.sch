@@ -1,0 +1,203 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=NBIAS}
+C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=INP}
+C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=INM}
+C {devices/opin.sym} -400 0 0 0 {name=p6 lab=OUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=M3
+L=1
+W=8
+nf=2
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -220 0 1 {name=l1 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 20 -280 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -250 0 0 {name=l3 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -250 0 0 {name=M4
+L=1
+W=8
+nf=2
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -220 0 1 {name=l5 sig_type=std_logic lab=FIRST}
+C {devices/lab_pin.sym} 320 -280 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 -250 0 0 {name=l7 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 320 -250 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {load, 3 x 8/1 a side} 40 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+L=2
+W=80
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l10 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=INM}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2
+L=2
+W=80
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l13 sig_type=std_logic lab=FIRST}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l14 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l15 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {pair 80/2 (160 um2) for 1/f and offset} 40 60 0 0 0.2 0.2 {}
+T {lvt for its lower flicker at 100 kHz} 40 85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 150 250 0 0 {name=M5
+L=2
+W=4
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 170 220 0 1 {name=l17 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 170 280 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 130 250 0 0 {name=l19 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 170 250 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {tail, 3 bias units, 6 uA} 190 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 -250 0 0 {name=M6
+L=1
+W=8
+nf=2
+mult=10
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 -220 0 1 {name=l21 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 670 -280 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 630 -250 0 0 {name=l23 sig_type=std_logic lab=FIRST}
+C {devices/lab_pin.sym} 670 -250 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {10 load units at the load density,} 690 -330 0 0 0.2 0.2 {}
+T {so no systematic offset} 690 -305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 650 250 0 0 {name=M7
+L=2
+W=4
+nf=1
+mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 220 0 1 {name=l25 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 670 280 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 630 250 0 0 {name=l27 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 670 250 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {sink, 5 bias units, 10 uA} 690 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 480 -100 0 0 {name=R1
+W=1
+L=80
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 480 -130 0 0 {name=l29 sig_type=std_logic lab=FIRST}
+C {devices/lab_pin.sym} 480 -70 0 0 {name=l30 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} 460 -100 0 0 {name=l31 sig_type=std_logic lab=VSS}
+T {about 26 k, puts the zero on the output pole} 500 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 50 0 0 {name=C1 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 20 0 0 {name=l32 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} 480 80 0 0 {name=l33 sig_type=std_logic lab=OUT}
+T {3.5 pF, bottom plate on out} 500 30 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 0 0 0 {name=Cw1
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l34 sig_type=std_logic lab=FIRST}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 980 0 0 0 {name=Cw2
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 980 -30 0 0 {name=l36 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 980 30 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1060 0 0 0 {name=Cw3
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1060 -30 0 0 {name=l38 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1060 30 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1140 0 0 0 {name=Cw4
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1140 -30 0 0 {name=l40 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} 1140 30 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1220 0 0 0 {name=Cw5
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l42 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1300 0 0 0 {name=Cw6
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=l44 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l45 sig_type=std_logic lab=VSS}
+T {wire load estimates} 900 -60 0 0 0.2 0.2 {}

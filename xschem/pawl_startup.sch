@@ -1,0 +1,47 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {SENSE falls while the core copy is below the reference sink, and MPK then pulls NGATE up} -200 -420 0 0 0.25 0.25 {}
+T {both currents go as 1 / R of the same res_high_po, so the trip point tracks over corners} -200 -390 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 -280 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 -260 0 0 {name=p3 lab=PBIAS}
+C {devices/iopin.sym} -200 -240 0 0 {name=p4 lab=NGATE}
+T {quarter of a unit: 1 uA at nominal} 0 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPS W=2 L=4 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=SENSE}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PBIAS}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {1.2 Mohm: about 1 uA of reference} 200 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RREF W=0.69 L=2500 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 -30 0 0 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l6 lab=REF}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l7 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNR0 W=1 L=4 nf=1 mult=2 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l8 lab=REF}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=REF}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l11 lab=VSS}
+T {half the reference: trips at half the nominal copy} 600 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNR1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l12 lab=SENSE}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l13 lab=REF}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l15 lab=VSS}
+T {kick: a few uA into NGATE, long L keeps its leakage low once off} 800 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPK W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l16 lab=NGATE}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l17 lab=SENSE}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l18 lab=VDD}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l19 lab=VDD}
+T {wire load estimates} 1000 -80 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 0 0 0 {name=CwSENSE m=1 value=5f}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=l20 lab=SENSE}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l21 lab=VSS}
+C {devices/capa.sym} 1100 0 0 0 {name=CwREF m=1 value=5f}
+C {devices/lab_pin.sym} 1100 -30 0 0 {name=l22 lab=REF}
+C {devices/lab_pin.sym} 1100 30 0 0 {name=l23 lab=VSS}
