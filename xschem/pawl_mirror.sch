@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {one pmos unit (W 8, L 4) everywhere on PBIAS, so the copies match by count} -200 -420 0 0 0.25 0.25 {}
+T {one lvt pmos unit (W 8, L 4) everywhere on PBIAS, so the copies match by count}
+T {lvt keeps PBIAS high enough for MN0 and RS at ss and 1.62 V} -200 -360 0 0 0.25 0.25 {} -200 -420 0 0 0.25 0.25 {}
 T {PBIAS is a diode to VDD, so supply ripple reaches the sources' gates and sources alike} -200 -390 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -280 0 0 {name=p2 lab=VSS}
@@ -17,40 +18,46 @@ C {devices/opin.sym} -200 -160 0 0 {name=p8 lab=B}
 C {devices/opin.sym} -200 -140 0 0 {name=p9 lab=NBIAS}
 C {devices/opin.sym} -200 -120 0 0 {name=p10 lab=PBIAS2}
 T {balancing device: the OTA sets the core current here} 0 -80 0 0 0.2 0.2 {}
+T {RS sets its gm near 1 / RS, so the balancing loop crosses over near 130 kHz at every corner} 0 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 W=4 L=2 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=PBIAS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=NGATE}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=NS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 20 120 0 0 {name=RS W=1 L=308 model=res_high_po spiceprefix=X mult=1}
+T {100 kohm} 40 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 90 0 0 {name=l49 lab=NS}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 0 120 0 0 {name=l51 lab=VSS}
 T {diode: two units, as each source} 200 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP0 W=8 L=4 nf=1 mult=2 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP0 W=32 L=8 nf=4 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l5 lab=PBIAS}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=PBIAS}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
 T {arm sources: 4 uA each, VDsat about 0.2 V leaves B its headroom at 85 C and 1.62 V} 400 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPX W=8 L=4 nf=1 mult=2 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPX W=32 L=8 nf=4 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l9 lab=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=PBIAS}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPY W=8 L=4 nf=1 mult=2 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPY W=32 L=8 nf=4 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=PBIAS}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPA W=8 L=4 nf=1 mult=2 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPA W=32 L=8 nf=4 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l17 lab=A}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=PBIAS}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPB W=8 L=4 nf=1 mult=2 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPB W=32 L=8 nf=4 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l21 lab=B}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=PBIAS}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=VDD}
 T {bias copy, one unit: 2 uA into the NBIAS diode} 0 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPN W=8 L=4 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MPN W=32 L=8 nf=4 mult=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l25 lab=NBIAS}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=PBIAS}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l27 lab=VDD}
