@@ -6,12 +6,15 @@ CONFIG := signoff/pawl_bridge.toml
 BENCHES := startup trim drift noise psrr ota_loop buffer_loop supply
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist check test signoff tap-sweep clean
+.PHONY: all netlist deps check test signoff tap-sweep clean
 
 all: netlist
 	signoff sim $(CONFIG) $(BENCHES) --corner tt
 
-check: netlist test signoff
+check: deps netlist test signoff
+
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test:
 	python3 -m pytest -q tests

@@ -7,7 +7,7 @@ E {}
 T {ptat pair: dvbe = vt ln 24 = 82 mV across R1, so about 4 uA at 27 C} -200 -420 0 0 0.25 0.25 {}
 T {diode arm: vbe3 + i rd, about 1.07 V at balance} -200 -390 0 0 0.25 0.25 {}
 T {resistor arm: i rb, equal to A near 27 C} -200 -360 0 0 0.25 0.25 {}
-T {middle arm tap: 0.9 of the weight on A makes P flat; chosen by simulation, fixed} -200 -330 0 0 0.25 0.25 {}
+T {middle arm tap at 3.0% of RMA + RMB from A: flattest at tt, slow_cold and fast_hot (make tap-sweep)} -200 -330 0 0 0.25 0.25 {}
 T {all resistors res_high_po 1 um wide, one unit width so the ratios track} -200 -300 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -240 0 0 {name=p1 lab=X}
 C {devices/iopin.sym} -200 -220 0 0 {name=p2 lab=Y}
@@ -74,17 +74,17 @@ C {devices/lab_pin.sym} 600 -70 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l18 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 800 -200 0 0 {name=RMA
 W=1
-L=123
+L=112
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {40 kohm} 820 -190 0 0 0.2 0.2 {}
+T {37 kohm} 820 -190 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 -230 0 0 {name=l19 lab=A}
 C {devices/lab_pin.sym} 800 -170 0 0 {name=l20 lab=P}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l21 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 800 -50 0 0 {name=RMB
 W=1
-L=3600
+L=3611
 model=res_high_po
 spiceprefix=X
 mult=1}
