@@ -33,5 +33,10 @@ tran 20n 220u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.data v(vref) v(vdd)
+
+* what the released kick leaks into NGATE, on the steady supply
+op
+let kick_leak_na = abs(@m.xdut.xloops.xstartup.xmpk.msky130_fd_pr__pfet_01v8[id])*1e9
+print kick_leak_na
 .endc
 .end

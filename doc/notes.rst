@@ -1,0 +1,91 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from
+the schematics, from ``signoff sim signoff/pawl_bridge.toml BENCH`` at the corners named, unless a block
+bench under benches/blocks is named.
+
+Balancing loop
+--------------
+
+Phase margin of 9 degrees at tt
+   With MN0 a plain nfet_01v8 (W 4, L 2) the balancing loop crossed over at 1.35 MHz, close to the pole
+   of PBIAS, whose diode drives the gates of every arm source. RS, a 100 kOhm res_high_po under MN0,
+   sets its transconductance near 1 / RS. The crossover fell to 100 to 140 kHz and the margin rose to 67
+   degrees or more at every corner (ota_loop).
+
+MN0 starved at ss and 1.62 V
+   With RS in place and the arm sources in pfet_01v8, PBIAS sat at 0.35 V (slow_cold) and 0.49 V
+   (slow_hot), only 26 to 43 mV above the top of RS. MN0 was in triode, NGATE ran to 1.53 V and PSRR fell
+   to 17 dB (slow_cold) and 3.6 dB (slow_hot). The PBIAS diode and the sources became pfet_01v8_lvt, which
+   lifts PBIAS by about 0.4 V.
+
+OTA input pair in triode at fast_hot
+   At 85 C the common mode is 0.61 V and the lvt pair's VSG is under 0.1 V at ff, so TAIL sat 57 mV above
+   the nfet_01v8 mirror load. The loop gain fell to 36 dB and the drift at fast_hot to 53 ppm/C. The mirror
+   load and the second-stage NMOS became nfet_01v8_lvt, which lowers D1 by about 0.15 V. The loop gain at
+   fast_hot is now 46 dB and the drift 21.5 ppm/C.
+
+OTA noise above its block target
+   In the block bench (benches/blocks/ota_open.sp) the OTA gives 30.5 nV/rtHz at 100 kHz at its input,
+   against a block target of 15. The pair's gm/Id is about 21 at 4 uA a side, and the long nfet mirror
+   load adds more than the pair. The whole reference still meets 200 nV/rtHz at every corner (184.8 at
+   fast_hot), because the TAP filter and the balancing loop's own bandwidth cut it. No fix yet.
+
+Supply rejection
+----------------
+
+PSRR of 36 to 39 dB at slow_hot
+   At 85 C and 1.62 V the resistor arm B sits at 1.235 V, which leaves its source 0.385 V against a VDsat
+   of 0.2 V. Its output conductance let 26 dB of the ripple onto B. The arm source unit grew from W 8, L 4
+   to W 32, L 8 (pfet_01v8_lvt), which keeps the VDsat and doubles the output resistance. PSRR at slow_hot
+   is now 41.3 dB. The larger gates lowered the PBIAS pole, so the balancing loop's margin fell from 80 to
+   67 degrees, and the slowest start lengthened from 27.4 to 29.6 us.
+
+Start-up
+--------
+
+Start-up held on at cold, drift of 323 ppm/C at fast_hot
+   The first start-up compared a quarter-width copy (W 2 against the unit's 8) with half of a reference
+   current set by 1.2 MOhm from VDD into an nfet_01v8 diode. The narrow copy carried well under a quarter
+   of the core current, and at -40 C with 1.98 V the reference stayed above it, so SENSE sat at 0.2 V and
+   the kick stayed on. VREF rose to 1.027 V at -40 C. The copy is now one whole unit of pawl_mirror, the
+   reference diode is nfet_01v8_lvt, and the reference resistor is 1.29 MOhm. The copy passes the reference
+   at 0.47 of its nominal current at tt and 27 C, and between 0.34 and 0.68 over the four corners and both
+   ends of the temperature range.
+
+Kick too weak against the unbiased OTA
+   With MPK at W 0.42, L 2 the kick could not pull NGATE above 0.63 V against the OTA's output NMOS, and at
+   slow_cold the core hung at about 8% of its current for 10 us. MPK is now W 1, L 0.5, and the start
+   from zero settles in 20 to 30 us at slow_cold.
+
+Thin settling margin at slow_cold
+   The slowest start is the one from zero at slow_cold, 29.5 us against 30. After the core is up, P and
+   TAP still charge the 8 pF on TAP through the string with a time constant of about 3 us. Two changes
+   were tried and not kept: a 10 pF Miller capacitor (28.2 us, but the loop's margin fell to 61 degrees)
+   and a second stage of twice the current (32.3 us). The capacitor on TAP can shrink only once the core's
+   noise is lower.
+
+Output buffer
+-------------
+
+Noise of 44 nV/rtHz in the block bench
+   The first pair, nfet_01v8 of 40 / 2 with 2 uA a side, gave 22 nV/rtHz of thermal noise a device and up
+   to 15 nV/rtHz of flicker noise at 100 kHz. The pair is now nfet_01v8_lvt of 80 / 2, and one bias unit
+   moved from the output sink to the tail (6 uA tail, 10 uA sink). The block gives 28.9 nV/rtHz.
+
+GBW of 1.4 MHz with 55 degrees
+   A second-stage PMOS of W 8, L 2 reached 133 uS, so the output pole sat at 2.1 MHz. A load with more gm
+   per uA and a 26 kOhm nulling resistor, which puts the left-half-plane zero on that pole, gave 3.2 MHz
+   with 80 degrees in the block bench.
+
+Tool facts
+----------
+
+- ``meas`` reads no noise plot, and a ``save`` of nodes alone leaves ``.noise`` with nothing saved. The
+  noise bench runs one frequency a ``noise`` command and reads ``onoise_spectrum`` directly.
+- ``.noise`` aborts when its input source has no ac value, so the bench sets ``acmag`` first.
+- A vector made by ``let`` after an analysis lives in that analysis's plot and is gone after the next
+  one. The trim bench makes its vectors before the first analysis and writes into them by index.
+- ``circbyline`` lowercases the whole line, which breaks a path to sky130A. The trim block bench writes
+  its corner deck with ``echo`` and sources it.
