@@ -4,7 +4,7 @@ import argparse
 
 import numpy as np
 
-from . import MeasurementError, run
+from . import MeasurementError, run, sweep
 from .waveform import read, require_real, require_scale
 
 LOW = -40.0
@@ -19,16 +19,7 @@ def box_drift(temperature, voltage, low=LOW, high=HIGH, reference=REFERENCE, rea
     Only the points from low to high count. The sweep must reach both ends
     within reach degrees, and V(reference) is interpolated linearly.
     """
-    temperature = np.asarray(temperature, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if temperature.shape != voltage.shape or temperature.ndim != 1:
-        raise MeasurementError("temperature and voltage must be vectors of one length")
-    if len(temperature) < 2:
-        raise MeasurementError("the sweep needs at least two points")
-    if not (np.all(np.isfinite(temperature)) and np.all(np.isfinite(voltage))):
-        raise MeasurementError("the sweep holds a value that is not finite")
-    if np.any(np.diff(temperature) <= 0):
-        raise MeasurementError("the temperature does not increase")
+    temperature, voltage = sweep(temperature, voltage, "temperature", "voltage")
     if temperature[0] > low + reach:
         raise MeasurementError(f"the sweep starts at {temperature[0]:g} C and does not reach {low:g} C")
     if temperature[-1] < high - reach:

@@ -4,7 +4,7 @@ import argparse
 
 import numpy as np
 
-from . import MeasurementError, run
+from . import MeasurementError, run, sweep
 from .waveform import read, require_scale
 
 FREQUENCY = 10e3
@@ -17,18 +17,9 @@ def psrr_db(frequency, response, at=FREQUENCY):
     is interpolated linearly in log frequency, and the frequency must lie
     inside the sweep.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response)
-    if frequency.shape != response.shape or frequency.ndim != 1:
-        raise MeasurementError("frequency and response must be vectors of one length")
-    if len(frequency) < 2:
-        raise MeasurementError("the sweep needs at least two points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
-        raise MeasurementError("the sweep holds a value that is not finite")
+    frequency, response = sweep(frequency, response, "frequency", "response")
     if np.any(frequency <= 0):
         raise MeasurementError("the frequency must be positive")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("the frequency does not increase")
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasurementError(
             f"{at:g} Hz lies outside the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz)"

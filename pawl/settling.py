@@ -4,7 +4,7 @@ import argparse
 
 import numpy as np
 
-from . import MeasurementError, run
+from . import MeasurementError, run, sweep
 from .waveform import read, require_real, require_scale
 
 TOLERANCE = 0.01
@@ -20,16 +20,7 @@ def settle(time, voltage, start, end, tolerance=TOLERANCE):
     more than tolerance |final| from it, found by linear interpolation between
     samples.
     """
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.shape != voltage.shape or time.ndim != 1:
-        raise MeasurementError("time and voltage must be vectors of one length")
-    if len(time) < 2:
-        raise MeasurementError("the run needs at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise MeasurementError("the run holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("the time does not increase")
+    time, voltage = sweep(time, voltage, "time", "voltage")
     if not end > start:
         raise MeasurementError(f"the window ends at {end:g} s, not after its start at {start:g} s")
     # a window given in round figures may miss the run's own end by rounding
