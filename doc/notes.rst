@@ -66,6 +66,13 @@ Thin settling margin at slow_cold
    and a second stage of twice the current (32.3 us). The capacitor on TAP can shrink only once the core's
    noise is lower.
 
+   Three start-up changes were tried at slow_cold and not kept. Two inverters between SENSE and MPK gave
+   29.0 us. A second kick that pulls PBIAS down brought the core up during the ramp, but the start-up and
+   the OTA then took turns (SENSE toggled for 12 us) and the start took 34.8 us. Hysteresis on the
+   comparator on top of that gave 33.4 us. The cause is the same each time: while MPK lifts NGATE, the
+   unbiased OTA's Miller capacitor lifts D2 with it, so on release the second stage pulls NGATE down
+   although X is above Y, until the first stage has discharged D2.
+
 Output buffer
 -------------
 
