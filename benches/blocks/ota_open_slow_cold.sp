@@ -30,10 +30,11 @@ cloop ysrc 0 1
 
 xot vddo vss pbias2 inp inm out pawl_ota
 
-* ngate load: mn0 into the pbias diode (two w 8, l 4 units)
-xmn0 ngd out vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* ngate load: mn0 over its 100 kohm degeneration, into the pbias diode (two lvt w 32, l 8 units)
+xrs ns vss vss sky130_fd_pr__res_high_po W=1 L=308 mult=1 m=1
+xmn0 ngd out ns vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 vmn0 pbias ngd 0
-xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=2 m=2
+xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=2 m=2
 
 .save v(vdd) v(out) v(inp) v(inm) v(pbias) v(xot.tail) v(xot.d1) v(xot.d2) i(vddo) i(vmn0)
 
