@@ -6,24 +6,13 @@ cload vref 0 10p
 
 .control
 set corner_temp = $temp
+set search_temp = 27
+.endc
 
 * code nearest 1.00 V at 27 C, on the steady supply
-option temp=27
-let best = 8
-let error = 1
-let n = 0
-while n < 16
-  alterparam code = $&n
-  reset
-  op
-  if abs(v(vref) - 1) < error
-    let error = abs(v(vref) - 1)
-    let best = n
-  end
-  let n = n + 1
-end
-alterparam code = $&best
-reset
+.include code_search.spice
+
+.control
 let code_27c = best
 print code_27c
 

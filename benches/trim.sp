@@ -9,26 +9,16 @@ itest 0 xdut.xloops.tap dc 0
 
 .control
 * vectors made before the first analysis stay in the const plot, so later analyses keep them
-let best = 8
 let vout_v = 0
 let tap_before = 0
 let node_before = 0
 let path_kohm = 0
-let error = 1
-let n = 0
-while n < 16
-  alterparam code = $&n
-  reset
-  op
-  if abs(v(vref) - 1) < error
-    let error = abs(v(vref) - 1)
-    let best = n
-  end
-  let n = n + 1
-end
+set search_temp = $temp
+.endc
 
-alterparam code = $&best
-reset
+.include code_search.spice
+
+.control
 op
 let vout_v[0] = v(vref)
 print best vout_v

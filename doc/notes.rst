@@ -33,6 +33,12 @@ OTA noise above its block target
    whole reference still meets 200 nV/rtHz at every corner (184.8 at fast_hot), because the TAP filter
    and the balancing loop's own bandwidth cut it. No fix yet.
 
+   The noise analysis at fast_hot, summed device by device at VREF, puts the OTA's mirror load (75
+   nV/rtHz) and its pair (56) first, then the Y-arm source MPY (80), R1 (70), the A-arm source (51), the
+   PBIAS diode (43) and Q1 and Q2 (40 and 33). The bias chain to the buffer (MNB, MNP) adds 26 to 28
+   each. Lowering the OTA's load noise and the X and Y sources' gm is where more margin on the noise row
+   must come from, since the 8 pF on TAP trades noise against settling.
+
 Supply rejection
 ----------------
 
@@ -57,22 +63,29 @@ Start-up held on at cold, drift of 323 ppm/C at fast_hot
 
 Kick too weak against the unbiased OTA
    With MPK at W 0.42, L 2 the kick could not pull NGATE above 0.63 V against the OTA's output NMOS, and at
-   slow_cold the core hung at about 8% of its current for 10 us. MPK is now W 1, L 0.5, and the start
-   from zero settles in 20 to 30 us at slow_cold.
+   slow_cold the core hung at about 8% of its current for 10 us. MPK became W 1, L 0.5, and later W 4
+   (see below).
 
 Thin settling margin at slow_cold
-   The slowest start is the one from zero at slow_cold, 29.5 us against 30. After the core is up, P and
-   TAP still charge the 8 pF on TAP through the string with a time constant of about 3 us. Two changes
-   were tried and not kept: a 10 pF Miller capacitor (28.2 us, but the loop's margin fell to 61 degrees)
-   and a second stage of twice the current (32.3 us). The capacitor on TAP can shrink only once the core's
-   noise is lower.
+   The slowest start is the one from zero at slow_cold. After the core is up, P and TAP still charge the
+   8 pF on TAP through the string with a time constant of about 2 to 3 us, and before that the core waits
+   on NGATE. While MPK lifts NGATE, the unbiased OTA's Miller capacitor lifts D2 with it, so the second
+   stage acts as a diode on NGATE and clamps it (0.85 V with MPK at W 1, L 0.5). A wider kick raises the
+   clamp as the root of its current. With the code chosen at 27 C the start took 29.9 us with MPK at
+   W 1, 28.4 us at W 2, 27.6 us at W 4 and 26.9 us at W 8. W 4, L 0.5 is kept. The supply current peaks
+   at 78 uA during the start at fast_hot, and the released kick leaks 43 fA into NGATE there.
 
-   Three start-up changes were tried at slow_cold and not kept. Two inverters between SENSE and MPK gave
-   29.0 us. A second kick that pulls PBIAS down brought the core up during the ramp, but the start-up and
-   the OTA then took turns (SENSE toggled for 12 us) and the start took 34.8 us. Hysteresis on the
-   comparator on top of that gave 33.4 us. The cause is the same each time: while MPK lifts NGATE, the
-   unbiased OTA's Miller capacitor lifts D2 with it, so on release the second stage pulls NGATE down
-   although X is above Y, until the first stage has discharged D2.
+   Other changes were tried at slow_cold and not kept, the first four while the startup bench still
+   chose its code at the corner temperature (see Testbenches), against 29.5 us then:
+
+   - a 10 pF Miller capacitor, 28.2 us, with the loop's margin down to 61 degrees
+   - a second stage of twice the current on both devices, 32.3 us
+   - two inverters between SENSE and MPK, 29.0 us
+   - a second kick that pulls PBIAS down: the core came up during the ramp, but the start-up and the OTA
+     then took turns (SENSE toggled for 12 us), 34.8 us, and 33.4 us with hysteresis added
+   - the second-stage load alone doubled, with the code chosen at 27 C: the load current moved D2 off
+     D1, the loop gain at fast_hot fell to 37 dB and the drift rose to 491 ppm/C
+   - 6.5 pF on TAP: 27.9 us, but 199.5 nV/rtHz at fast_hot
 
 Output buffer
 -------------
@@ -87,6 +100,16 @@ GBW of 1.4 MHz with 55 degrees
    per uA and a 26 kOhm nulling resistor, which puts the left-half-plane zero on that pole, gave 3.2 MHz
    with 80 degrees in the block bench.
 
+Testbenches
+-----------
+
+Code chosen at the corner temperature in the startup bench
+   The startup bench chose its code after ``option temp=27``, but every ``reset`` of the code search
+   brought back the deck's own ``.temp``, so at slow_cold the code was chosen at -40 C (code 9) while the
+   trim bench chose code 8 at 27 C. benches/code_search.spice, which both benches now share, sets the
+   temperature again after each reset. With the code chosen at 27 C, VREF after power-up is 0.9953 V at
+   slow_cold and slow_hot.
+
 Tool facts
 ----------
 
@@ -95,5 +118,6 @@ Tool facts
 - ``.noise`` aborts when its input source has no ac value, so the bench sets ``acmag`` first.
 - A vector made by ``let`` after an analysis lives in that analysis's plot and is gone after the next
   one. The trim bench makes its vectors before the first analysis and writes into them by index.
+- ``reset`` restores the deck's ``.temp`` over an earlier ``option temp``.
 - ``circbyline`` lowercases the whole line, which breaks a path to sky130A. The trim block bench writes
   its corner deck with ``echo`` and sources it.

@@ -54,6 +54,7 @@ def main():
         print(f"RMA {rma:g} um, RMB {total - rma:g} um: {rows[-1][2]:.1f} ppm/C", flush=True)
 
     with open(args.out, "w", newline="") as stream:
+        stream.write(f"# written by scripts/tap_sweep.py from signoff sim drift at {args.corner}, schematic\n")
         table = csv.writer(stream)
         table.writerow(["rma_um", "rmb_um", "box_ppm_per_c", "corner", "netlist"])
         table.writerows([*row, args.corner, "schematic"] for row in rows)

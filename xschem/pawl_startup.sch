@@ -33,8 +33,8 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l12 lab=SENSE}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l13 lab=REF}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l15 lab=VSS}
-T {kick: tens of uA into NGATE, enough to overdrive the unbiased OTA output} 800 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPK W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {kick: wide, so NGATE climbs past the clamp that the unbiased OTA output and its Miller capacitor make} 800 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPK W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l16 lab=NGATE}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l17 lab=SENSE}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l18 lab=VDD}

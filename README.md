@@ -58,12 +58,12 @@ and those two rows are met here on the schematic only.
 | PSRR at 10 kHz, 10 pF | at least 40 dB | 41.3 dB | slow_hot | met, schematic |
 | VREF at 27 C, code chosen at 27 C | 0.995 to 1.005 V | 0.9971 V | tt | met, schematic |
 | mismatch sigma before trim, 30 seeds | at most 1.5% | 0.59% | tt | met, schematic |
-| settling to 99% from the start of a 10 us ramp, first start and after a 10 us dropout | at most 30 us | 29.5 us | slow_cold | met, schematic |
+| settling to 99% from the start of a 10 us ramp, first start and after a 10 us dropout | at most 30 us | 27.6 us | slow_cold | met, schematic |
 | balancing loop phase margin | at least 50 deg | 66.8 deg | fast_hot | met, schematic |
 | buffer phase margin, 10 pF | at least 50 deg | 74.2 deg | fast_hot | met, schematic |
 | supply current | at most 60 uA at tt | 51.3 uA | tt | met, schematic |
 | VREF after power-up, tt | 0.995 to 1.005 V | 0.9971 V | tt | met, schematic |
-| VREF after power-up, each corner at its temperature | 0.99 to 1.01 V | 0.9971 V | tt | met, schematic |
+| VREF after power-up, each corner at its temperature | 0.99 to 1.01 V | 0.9953 V | slow_hot | met, schematic |
 | model against transistors | at most 2 mV | | | open: no model yet |
 | drift (stretch) | at most 25 ppm/C | 21.5 ppm/C | fast_hot | met, schematic |
 | noise (stretch) | at most 100 nV/rtHz | 184.8 nV/rtHz | fast_hot | missed, schematic |
@@ -108,4 +108,4 @@ there, and calls `make check`.
 | pawl/ | box drift, PSRR and settling measurements, with their tests in tests/ |
 | scripts/ | the two schematic generators and the tap sweep |
 | signoff/ | the configuration, the locked limits and the list of open items |
-| doc/ | the design review, the design notes and the tap sweep's record |
+| doc/ | the design review, the design notes, and doc/tap_sweep.csv, which make tap-sweep writes |
