@@ -1,26 +1,34 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := pawl_bridge_core pawl_mirror pawl_ota_pair pawl_ota_stages pawl_startup pawl_trim pawl_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pawl_bridge.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
 BENCHES := startup trim drift noise psrr ota_loop buffer_loop supply
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist deps check test signoff tap-sweep clean
+.PHONY: all netlist layout deps check test signoff tap-sweep crossings mismatch clean
 
-all: netlist
+all: deps netlist layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt
 
 check: deps netlist test signoff
 
-deps:
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+deps: $(VENV)/installed
 
-test:
-	python3 -m pytest -q tests
+# the project's packages go into a venv, since Debian's own python3 refuses pip
+$(VENV)/installed: requirements.txt
+	python3 -m venv --clear $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: deps
+	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a FAIL stops here
-signoff: netlist
+signoff: deps netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 netlist: $(NETLISTS)
@@ -31,9 +39,44 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem/raw $< >build/xschem/raw/$*.log 2>&1
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/raw/$*.spice >$@
 
+layout: build/gds/pawl_bridge_core.gds
+
+# magic goes on after an error in the script and exits 0, so the GDS is removed first and must be there after
+build/gds/pawl_bridge_core.gds: layout/pawl_bridge_core.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/pawl_bridge_core.log 2>&1
+	test -s $@
+
+layout: build/gds/pawl_ota_pair.gds
+
+build/gds/pawl_ota_pair.gds: layout/pawl_ota_pair.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/pawl_ota_pair.log 2>&1
+	test -s $@
+
+# layout pictures in doc/, drawn by KLayout's python; the core's only once its GDS is built
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: pictures
+pictures: build/gds/pawl_ota_pair.gds
+	$(KLAYOUT_PYTHON) scripts/layout_png.py pawl_ota_pair
+	if [ -f build/gds/pawl_bridge_core.gds ]; then $(KLAYOUT_PYTHON) scripts/layout_png.py pawl_bridge_core; fi
+
 clean:
 	rm -rf build
 
 # drift against the middle-arm tap at tt, outside CI; the result is kept in doc/tap_sweep.csv
-tap-sweep: netlist
-	python3 scripts/tap_sweep.py --corner tt
+tap-sweep: deps netlist
+	$(PYTHON) scripts/tap_sweep.py --corner tt
+
+JOBS := 4
+
+# every bench once at the 24 crossings of process, supply, temperature and passives, outside CI
+crossings: deps netlist
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# VREF before and after trim over 200 fixed-seed mismatch samples at tt, outside CI
+mismatch: deps netlist
+	$(PYTHON) scripts/mismatch.py --samples 200 --jobs $(JOBS)

@@ -14,6 +14,12 @@ let tap_before = 0
 let node_before = 0
 let path_kohm = 0
 set search_temp = $temp
+
+* untrimmed level at the middle code, before the search
+op
+let vout_code8_v = v(vref)
+print vout_code8_v
+setplot const
 .endc
 
 .include code_search.spice

@@ -12,13 +12,12 @@ QUIET_FRACTION = 0.1
 QUIET_SHARE = 0.25
 
 
-def settle(time, voltage, start, end, tolerance=TOLERANCE):
-    """Return (settling time in us, final value in V) for one window.
+def _window(time, voltage, start, end):
+    """Return (start, end, times, voltages) of one window, its ends interpolated.
 
-    The final value is the output at the end of the window. The settling time
-    runs from start to the last time in the window at which the output lies
-    more than tolerance |final| from it, found by linear interpolation between
-    samples.
+    The window must lie inside the run, up to a rounding slack at its ends, and
+    its start and end are clipped to the run. The last voltage is the output at
+    the window end.
     """
     time, voltage = sweep(time, voltage, "time", "voltage")
     if not end > start:
@@ -31,16 +30,27 @@ def settle(time, voltage, start, end, tolerance=TOLERANCE):
         )
     start = max(start, time[0])
     end = min(end, time[-1])
+    inside = (time > start) & (time < end)
+    window_time = np.concatenate(([start], time[inside], [end]))
+    window_voltage = np.concatenate(
+        ([np.interp(start, time, voltage)], voltage[inside], [np.interp(end, time, voltage)])
+    )
+    return start, end, window_time, window_voltage
 
-    final = float(np.interp(end, time, voltage))
+
+def settle(time, voltage, start, end, tolerance=TOLERANCE):
+    """Return (settling time in us, final value in V) for one window.
+
+    The final value is the output at the end of the window. The settling time
+    runs from start to the last time in the window at which the output lies
+    more than tolerance |final| from it, found by linear interpolation between
+    samples.
+    """
+    start, end, window_time, window_voltage = _window(time, voltage, start, end)
+    final = float(window_voltage[-1])
     band = tolerance * abs(final)
     if band == 0:
         raise MeasurementError(f"the output is zero at {end:g} s, so it has no settling band")
-
-    # window samples, with the ends interpolated
-    inside = (time > start) & (time < end)
-    window_time = np.concatenate(([start], time[inside], [end]))
-    window_voltage = np.concatenate(([np.interp(start, time, voltage)], voltage[inside], [final]))
     error = window_voltage - final
 
     quiet = window_time >= end - QUIET_FRACTION * (end - start)
@@ -62,8 +72,24 @@ def settle(time, voltage, start, end, tolerance=TOLERANCE):
     return (crossing - start) * 1e6, final
 
 
-def settle_windows(time, voltage, starts, ends, tolerance=TOLERANCE):
-    """Settle every window in order; windows must not overlap."""
+def peak(time, voltage, start, end):
+    """Return the highest output in V within one window, its ends interpolated.
+
+    The window end is part of the window, so the peak is never below the
+    final value that settle() gives for the same window.
+    """
+    _, _, _, window_voltage = _window(time, voltage, start, end)
+    return float(np.max(window_voltage))
+
+
+def overshoot(top, final):
+    """Return the overshoot in percent of |final| of a peak top over a final value."""
+    if final == 0:
+        raise MeasurementError("the final value is zero, so it has no overshoot in percent")
+    return 100.0 * (top - final) / abs(final)
+
+
+def _check_windows(starts, ends):
     if len(starts) == 0 or len(starts) != len(ends):
         raise MeasurementError(f"{len(starts)} starts and {len(ends)} ends do not make windows")
     for index in range(1, len(starts)):
@@ -71,7 +97,18 @@ def settle_windows(time, voltage, starts, ends, tolerance=TOLERANCE):
             raise MeasurementError(
                 f"window {index + 1} starts at {starts[index]:g} s, before window {index} ends"
             )
+
+
+def settle_windows(time, voltage, starts, ends, tolerance=TOLERANCE):
+    """Settle every window in order; windows must not overlap."""
+    _check_windows(starts, ends)
     return [settle(time, voltage, start, end, tolerance) for start, end in zip(starts, ends)]
+
+
+def peak_windows(time, voltage, starts, ends):
+    """Peak of every window in order; windows must not overlap."""
+    _check_windows(starts, ends)
+    return [peak(time, voltage, start, end) for start, end in zip(starts, ends)]
 
 
 def _times(text):
@@ -87,7 +124,8 @@ def _times(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m pawl.settling",
-        description="Settling time and final value of a wrdata transient, one window a ramp.",
+        description="Settling time, final value, peak and overshoot of a wrdata transient, "
+        "one window a ramp.",
     )
     parser.add_argument("file", help="wrdata file of a .tran run")
     parser.add_argument("--starts", type=_times, required=True, help="ramp starts in s, comma-separated")
@@ -100,10 +138,14 @@ def main(argv=None):
         require_scale(waveform, "time", arguments.file)
         name = arguments.vector or waveform.first_name()
         voltage = require_real(waveform.vector(name), name, arguments.file)
+        settled = settle_windows(waveform.scale, voltage, arguments.starts, arguments.ends)
+        peaks = peak_windows(waveform.scale, voltage, arguments.starts, arguments.ends)
         lines = []
-        for settling, final in settle_windows(waveform.scale, voltage, arguments.starts, arguments.ends):
+        for (settling, final), top in zip(settled, peaks):
             lines.append(("settle_us", settling))
             lines.append(("vout_end_v", final))
+            lines.append(("vout_peak_v", top))
+            lines.append(("overshoot_pct", overshoot(top, final)))
         return lines
 
     return run(measure, parser.prog)

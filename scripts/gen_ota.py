@@ -75,21 +75,24 @@ writesym('pawl_ota_pair',['INP','INM','D1','D2','TAIL'],
 
 # stages
 s=Sch()
-for i,(k,n) in enumerate([('iopin','VDD'),('iopin','VSS'),('ipin','PBIAS2'),('iopin','TAIL'),('iopin','D1'),('iopin','D2'),('opin','OUT')]):
+for i,(k,n) in enumerate([('iopin','VDD'),('iopin','VSS'),('ipin','PBIAS2'),('iopin','TAIL'),('iopin','D1'),('iopin','D2'),('opin','OUT'),('ipin','KICK')]):
     s.port(k,-600,-300+40*i,n)
 s.text(-300,-400,'tail')
 s.mos('pfet_01v8',-300,-300,'M1',20,2,4,4,'TAIL','PBIAS2','VDD','VDD','pfet_01v8')
 s.text(-300,-240,'four pbias2 units, vdsat 85 mv at 8 ua')
 s.text(-300,-100,'mirror load')
-s.mos('nfet_01v8_lvt',-300,0,'M3',8,8,1,2,'D1','D1','VSS','VSS','nfet_01v8_lvt')
-s.mos('nfet_01v8_lvt',0,0,'M4',8,8,1,2,'D2','D1','VSS','VSS','nfet_01v8_lvt')
-s.text(-300,60,'long l for low gm and low flicker noise')
-s.text(-300,85,'lvt, so d1 sits low enough for the pair at ff, 85 c, where tail falls to 0.7 v')
+s.mos('nfet_01v8_lvt',-300,0,'M3',32,4,1,4,'D1','D1','VSS','VSS','nfet_01v8_lvt')
+s.mos('nfet_01v8_lvt',0,0,'M4',32,4,1,4,'D2','D1','VSS','VSS','nfet_01v8_lvt')
+s.text(-300,60,'lvt and w/l 32 near weak inversion: d1 sits about 0.3 v, so the pair keeps 50 mv')
+s.text(-300,85,'of vsd over vdsat at fs, 85 c, 1.62 v, where the tail falls to 0.6 v')
+s.text(-300,110,'l 4 keeps the load flicker noise and gm below the pair')
 s.text(300,-400,'second stage')
 s.mos('pfet_01v8',300,-300,'M6',20,2,4,1,'OUT','PBIAS2','VDD','VDD','pfet_01v8')
 s.text(300,-240,'one pbias2 unit, 2 ua')
-s.mos('nfet_01v8_lvt',300,0,'M5',8,8,1,1,'OUT','D2','VSS','VSS','nfet_01v8_lvt')
+s.mos('nfet_01v8_lvt',300,0,'M5',32,4,1,2,'OUT','D2','VSS','VSS','nfet_01v8_lvt')
 s.text(300,60,'half of m3 at half the current, so d2 sits at d1')
+s.mos('nfet_01v8',300,250,'M7',1,0.5,1,1,'D2','KICK','VSS','VSS','nfet_01v8')
+s.text(300,310,'start-up: while KICK is high m7 holds d2 low, so m5 lets the kick raise NGATE')
 s.text(600,-400,'compensation')
 s.res(600,-250,'R1',1,115,'D2','Z','VSS')
 s.text(640,-260,'37 kohm, just above 1 / gm5')
@@ -99,5 +102,5 @@ s.text(900,-400,'wire load estimates')
 for i,(net,val) in enumerate([('D1','5f'),('D2','10f'),('Z','5f'),('OUT','20f'),('TAIL','10f')]):
     s.capa(900+80*i,-250,'Cw%d'%(i+1),val,net,'VSS')
 s.write('pawl_ota_stages')
-writesym('pawl_ota_stages',['VDD','VSS','PBIAS2','TAIL','D1','D2','OUT'],
-         [('VDD','inout'),('PBIAS2','in'),('TAIL','inout'),('VSS','inout')],[('D1','inout'),('D2','inout'),('OUT','out')])
+writesym('pawl_ota_stages',['VDD','VSS','PBIAS2','TAIL','D1','D2','OUT','KICK'],
+         [('VDD','inout'),('PBIAS2','in'),('TAIL','inout'),('VSS','inout'),('KICK','in')],[('D1','inout'),('D2','inout'),('OUT','out')])

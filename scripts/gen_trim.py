@@ -23,14 +23,14 @@ BITS = 4
 TAPS = 2**BITS
 
 # string segments, W and L in um
-UNIT_W = 1
-UNIT_L = 34
-TOP_L = 46
-BOTTOM_L = 1395
+UNIT_W = 0.35
+UNIT_L = 89
+TOP_L = 482
+BOTTOM_L = 3652
 BOTTOM_SEGMENTS = 4
 
 # tree and inverters
-GATE_PMOS_W = 1.5
+GATE_PMOS_W = 0.42
 GATE_PMOS_L = 0.35
 GATE_NMOS_W = 0.42
 GATE_NMOS_L = 0.15
@@ -41,7 +41,7 @@ INV_L = 0.15
 # tap filter, cap_mim_m3_1 in um
 MIM_W = 31.5
 MIM_L = 31.5
-MIM_MF = 4
+MIM_MF = 1
 
 # wire load estimates
 WIRE_TAP_NODE = "2f"
@@ -147,7 +147,9 @@ def string(sch):
 def gate(sch, name, x, y, source, drain, on_high, on_low):
     # on_high drives the nmos gate, on_low the pmos gate, so both are on together
     sch.mos(f"MN{name}", "nfet_01v8", x, y, GATE_NMOS_W, GATE_NMOS_L, drain, on_high, source, "VSS")
-    sch.mos(f"MP{name}", "pfet_01v8_lvt", x + 150, y, GATE_PMOS_W, GATE_PMOS_L, drain, on_low, source, "VDD")
+    # the pmos well sits on the gate's output, shared by the two gates of a pair, so no supply ripple
+    # reaches the string through well junctions; the two inputs differ by under one step (6 mV)
+    sch.mos(f"MP{name}", "pfet_01v8_lvt", x + 150, y, GATE_PMOS_W, GATE_PMOS_L, drain, on_low, source, drain)
 
 
 def tree(sch):

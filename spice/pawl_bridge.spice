@@ -10,8 +10,8 @@ xloops VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF NGATE NGATE VREF pawl_bridge_loops
 .subckt pawl_bridge_loops VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF OTAOUT NGATE FEEDBACK
 xcore X Y A B P VSS pawl_bridge_core
 xmirror VDD VSS NGATE PBIAS X Y A B NBIAS PBIAS2 pawl_mirror
-xota VDD VSS PBIAS2 X Y OTAOUT pawl_ota
-xstartup VDD VSS PBIAS NGATE pawl_startup
+xota VDD VSS PBIAS2 X Y OTAOUT KICK pawl_ota
+xstartup VDD VSS PBIAS NGATE READY KICK pawl_startup
 xtrim VDD VSS P TRIM0 TRIM1 TRIM2 TRIM3 TAP pawl_trim
-xbuffer VDD VSS NBIAS TAP FEEDBACK VREF pawl_buffer
+xbuffer VDD VSS NBIAS TAP FEEDBACK VREF READY pawl_buffer
 .ends pawl_bridge_loops

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pawl import MeasurementError
-from pawl.settling import settle, settle_windows
+from pawl.settling import overshoot, peak, peak_windows, settle, settle_windows
 from pawl.waveform import write
 
 ROOT = pathlib.Path(__file__).parent.parent
@@ -25,6 +25,28 @@ def two_ramps(time, first_tau, second_tau, level=1.0):
     voltage[dropout] = level * np.exp(-(time[dropout] - 55e-6) / 0.5e-6)
     second = time >= 60e-6
     voltage[second] = exponential(time[second], 60e-6, second_tau, level)
+    return voltage
+
+
+def damped(time, start, tau, period, level=1.0):
+    elapsed = np.clip(time - start, 0, None)
+    return level * (1 - np.exp(-elapsed / tau) * np.cos(2 * np.pi * elapsed / period))
+
+
+def damped_peak(tau, period, level=1.0):
+    # the first maximum of 1 - exp(-t/tau) cos(wt), where tan(wt) = -1/(w tau)
+    omega_tau = 2 * np.pi * tau / period
+    time = (np.pi - np.arctan(1 / omega_tau)) * tau / omega_tau
+    return level * (1 + np.exp(-time / tau) * omega_tau / np.sqrt(1 + omega_tau**2))
+
+
+def two_damped(time, first_tau, second_tau, period=4e-6):
+    # as two_ramps, with a damped ring on each ramp
+    voltage = two_ramps(time, 2e-6, 2e-6)
+    first = time < 55e-6
+    voltage[first] = damped(time[first], 0.0, first_tau, period)
+    second = time >= 60e-6
+    voltage[second] = damped(time[second], 60e-6, second_tau, period)
     return voltage
 
 
@@ -120,6 +142,82 @@ def test_second_ramp_that_never_comes_up():
         settle_windows(TIME, voltage, [0, 60e-6], [55e-6, 120e-6])
 
 
+# peak and overshoot
+
+def test_damped_peak():
+    # tau 2 us over a 4 us period rings 38.67% above the final value
+    voltage = damped(TIME, 5e-6, 2e-6, 4e-6)
+    top = peak(TIME, voltage, 5e-6, 55e-6)
+    _, final = settle(TIME, voltage, 5e-6, 55e-6)
+    assert damped_peak(2e-6, 4e-6) == pytest.approx(1.386678, abs=1e-6)
+    assert top == pytest.approx(damped_peak(2e-6, 4e-6), abs=1e-4)
+    assert overshoot(top, final) == pytest.approx(100 * (damped_peak(2e-6, 4e-6) - 1), abs=0.01)
+
+
+def test_bump_of_known_height():
+    time = np.array([0, 10, 20, 21, 50]) * 1e-6
+    voltage = np.array([0.0, 1.0, 1.05, 1.0, 1.0])
+    top = peak(time, voltage, 0.0, 50e-6)
+    assert top == pytest.approx(1.05, abs=1e-12)
+    assert overshoot(top, 1.0) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_bump_outside_the_window_does_not_count():
+    time = np.array([0, 10, 20, 21, 50, 60, 61, 100]) * 1e-6
+    voltage = np.array([0.0, 1.0, 1.05, 1.0, 1.0, 1.0, 1.02, 1.0])
+    assert peak(time, voltage, 0.0, 50e-6) == pytest.approx(1.05)
+    assert peak(time, voltage, 50e-6, 100e-6) == pytest.approx(1.02)
+
+
+def test_peak_at_an_interpolated_window_start():
+    # falling from 2 V at 10 us to 1 V at 20 us, the window from 15 us opens at 1.5 V
+    time = np.array([0, 10, 20, 50]) * 1e-6
+    voltage = np.array([0.0, 2.0, 1.0, 1.0])
+    assert peak(time, voltage, 15e-6, 50e-6) == pytest.approx(1.5, abs=1e-12)
+
+
+def test_peak_at_an_interpolated_window_end():
+    # rising from 1 V at 40 us to 2 V at 60 us, the window to 50 us closes at 1.5 V
+    time = np.array([0, 10, 40, 60]) * 1e-6
+    voltage = np.array([0.0, 1.0, 1.0, 2.0])
+    assert peak(time, voltage, 0.0, 50e-6) == pytest.approx(1.5, abs=1e-12)
+
+
+def test_monotonic_rise_has_no_overshoot():
+    voltage = exponential(TIME, 5e-6, 2e-6)
+    top = peak(TIME, voltage, 5e-6, 55e-6)
+    _, final = settle(TIME, voltage, 5e-6, 55e-6)
+    assert top == final
+    assert overshoot(top, final) == 0.0
+
+
+def test_peak_is_never_below_final():
+    generator = np.random.default_rng(1)
+    voltage = 1.0 + 0.01 * generator.standard_normal(len(TIME))
+    for end in [10e-6, 33.333e-6, 55e-6, 120e-6]:
+        _, final = settle(TIME, voltage, 0.0, end, tolerance=1.0)
+        assert peak(TIME, voltage, 0.0, end) >= final
+
+
+def test_larger_peak_first():
+    voltage = two_damped(TIME, 2e-6, 1e-6)
+    first, second = peak_windows(TIME, voltage, [0, 60e-6], [55e-6, 120e-6])
+    assert first == pytest.approx(damped_peak(2e-6, 4e-6), abs=1e-4)
+    assert second == pytest.approx(damped_peak(1e-6, 4e-6), abs=1e-4)
+
+
+def test_larger_peak_second():
+    voltage = two_damped(TIME, 1e-6, 2e-6)
+    first, second = peak_windows(TIME, voltage, [0, 60e-6], [55e-6, 120e-6])
+    assert first == pytest.approx(damped_peak(1e-6, 4e-6), abs=1e-4)
+    assert second == pytest.approx(damped_peak(2e-6, 4e-6), abs=1e-4)
+
+
+def test_overshoot_of_a_zero_final_fails():
+    with pytest.raises(MeasurementError, match="zero"):
+        overshoot(0.1, 0.0)
+
+
 # windows that cannot be measured
 
 def test_still_moving_at_the_window_end():
@@ -148,6 +246,19 @@ def test_window_outside_the_run_fails(start, end):
         settle(TIME, np.ones_like(TIME), start, end)
 
 
+@pytest.mark.parametrize("start, end", [(-1e-6, 50e-6), (0.0, 121e-6), (50e-6, 50e-6), (50e-6, 40e-6)])
+def test_peak_window_outside_the_run_fails(start, end):
+    with pytest.raises(MeasurementError):
+        peak(TIME, np.ones_like(TIME), start, end)
+
+
+def test_peak_of_a_run_that_is_not_finite_fails():
+    voltage = np.ones_like(TIME)
+    voltage[100] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        peak(TIME, voltage, 0.0, 55e-6)
+
+
 def test_overlapping_windows_fail():
     with pytest.raises(MeasurementError, match="before window 1 ends"):
         settle_windows(TIME, np.ones_like(TIME), [0, 50e-6], [55e-6, 120e-6])
@@ -156,6 +267,8 @@ def test_overlapping_windows_fail():
 def test_unpaired_windows_fail():
     with pytest.raises(MeasurementError, match="do not make windows"):
         settle_windows(TIME, np.ones_like(TIME), [0, 60e-6], [55e-6])
+    with pytest.raises(MeasurementError, match="do not make windows"):
+        peak_windows(TIME, np.ones_like(TIME), [0, 60e-6], [55e-6])
 
 
 # command line
@@ -167,8 +280,28 @@ def test_command_line_two_windows_in_order(tmp_path):
     assert result.returncode == 0, result.stderr
     assert values(result.stdout, "settle_us") == pytest.approx([5 * LN100, 2 * LN100], abs=0.01)
     assert values(result.stdout, "vout_end_v") == pytest.approx([1.0, 1.0], abs=1e-5)
+    # monotonic ramps peak at their end value
+    assert values(result.stdout, "vout_peak_v") == values(result.stdout, "vout_end_v")
+    assert values(result.stdout, "overshoot_pct") == [0.0, 0.0]
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["settle_us", "vout_end_v", "settle_us", "vout_end_v"]
+    assert names == ["settle_us", "vout_end_v", "vout_peak_v", "overshoot_pct"] * 2
+
+
+@pytest.mark.parametrize(
+    "first_tau, second_tau", [(2e-6, 1e-6), (1e-6, 2e-6)], ids=["larger_first", "larger_second"]
+)
+def test_command_line_overshoot_per_window(tmp_path, first_tau, second_tau):
+    path = tmp_path / "startup.txt"
+    write(path, "time", TIME, {"v(vref)": two_damped(TIME, first_tau, second_tau)})
+    result = run_settling(path, "--starts", "0,60e-6", "--ends", "55e-6,120e-6")
+    assert result.returncode == 0, result.stderr
+    peaks = [damped_peak(first_tau, 4e-6), damped_peak(second_tau, 4e-6)]
+    assert values(result.stdout, "vout_peak_v") == pytest.approx(peaks, abs=1e-4)
+    overshoots = [100 * (top - 1) for top in peaks]
+    assert values(result.stdout, "overshoot_pct") == pytest.approx(overshoots, abs=0.01)
+    lines = result.stdout.splitlines()
+    assert lines[2] == f"vout_peak_v = {values(result.stdout, 'vout_peak_v')[0]:.8g}"
+    assert lines[3].startswith("overshoot_pct = ")
 
 
 def test_command_line_first_vector(tmp_path):
@@ -210,6 +343,15 @@ def test_command_line_bad_windows(tmp_path, starts, ends):
     result = run_settling(path, "--starts", starts, "--ends", ends)
     assert result.returncode != 0
     assert "error" in result.stderr
+
+
+def test_command_line_window_outside_the_run(tmp_path):
+    path = tmp_path / "startup.txt"
+    write(path, "time", TIME, {"v(vref)": two_damped(TIME, 2e-6, 1e-6)})
+    result = run_settling(path, "--starts", "0,60e-6", "--ends", "55e-6,130e-6")
+    assert result.returncode != 0
+    assert "not inside the run" in result.stderr
+    assert result.stdout == ""
 
 
 def test_command_line_missing_file(tmp_path):

@@ -11,6 +11,7 @@ C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=NBIAS}
 C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=INP}
 C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=INM}
 C {devices/opin.sym} -400 0 0 0 {name=p6 lab=OUT}
+C {devices/ipin.sym} -400 40 0 0 {name=p7 lab=READY}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=M3
 L=1
 W=8
@@ -50,8 +51,8 @@ C {devices/lab_pin.sym} 320 -250 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {load, 3 x 8/1 a side} 40 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=2
-W=80
-nf=8
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,8 +69,8 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=INM}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2
 L=2
-W=80
-nf=8
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,7 +85,7 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l13 sig_type=std_logic lab=FIRST}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l14 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l15 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {pair 80/2 (160 um2) for 1/f and offset} 40 60 0 0 0.2 0.2 {}
+T {pair 20/2 (40 um2): a small overlap to FIRST, which carries the supply ripple into TAP} 40 60 0 0 0.2 0.2 {}
 T {lvt for its lower flicker at 100 kHz} 40 85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 250 0 0 {name=M5
 L=2
@@ -201,3 +202,80 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l44 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l45 sig_type=std_logic lab=VSS}
 T {wire load estimates} 900 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -250 0 0 {name=M8
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -220 0 1 {name=l46 sig_type=std_logic lab=FIRST}
+C {devices/lab_pin.sym} 920 -280 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 -250 0 0 {name=l48 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 920 -250 0 1 {name=l49 sig_type=std_logic lab=VDD}
+T {hold: while READY is low the core is not yet biased, so FIRST is tied to VDD} 940 -330 0 0 0.2 0.2 {}
+T {and M6 stays off; VREF then rises once, with TAP, when the buffer starts} 940 -305 0 0 0.2 0.2 {}
+T {small, so its off leakage is far below the first stage's 3 uA} 940 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -250 0 0 {name=M9
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -220 0 1 {name=l50 sig_type=std_logic lab=READYN}
+C {devices/lab_pin.sym} 1280 -250 0 0 {name=l51 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 1320 -280 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 -250 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M10
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=l54 sig_type=std_logic lab=READYN}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=l55 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 -100 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=M11
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -130 0 1 {name=l58 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1480 -100 0 0 {name=l59 sig_type=std_logic lab=READYN}
+C {devices/lab_pin.sym} 1520 -70 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 -100 0 1 {name=l61 sig_type=std_logic lab=VSS}
+T {inverter, weak pmos: READYN is low once READY passes about 0.5 V} 1340 -330 0 0 0.2 0.2 {}
+T {clamp: holds VREF at 0 V against the ramp coupled through C1 and M6 until READY} 1540 -160 0 0 0.2 0.2 {}

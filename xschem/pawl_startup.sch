@@ -4,16 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {SENSE falls while the core copy is below the reference sink, and MPK then pulls NGATE up}
-T {it lets go near 0.45 of nominal at 27 C, and between 0.34 and 0.68 over the corners} -200 -450 0 0 0.25 0.25 {} -200 -420 0 0 0.25 0.25 {}
+T {READY (the sense node) falls while the core copy is below the reference sink; MPK then pulls NGATE up} -200 -450 0 0 0.25 0.25 {}
+T {it lets go near 0.45 of nominal at 27 C, and between 0.34 and 0.68 over the corners} -200 -420 0 0 0.25 0.25 {}
 T {both currents go as 1 / R of the same res_high_po, so the trip point tracks over corners} -200 -390 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -280 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -260 0 0 {name=p3 lab=PBIAS}
 C {devices/iopin.sym} -200 -240 0 0 {name=p4 lab=NGATE}
+C {devices/opin.sym} -200 -220 0 0 {name=p5 lab=READY}
+C {devices/opin.sym} -200 -200 0 0 {name=p6 lab=KICK}
 T {one lvt unit of pawl_mirror: 2 uA at nominal} 0 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPS W=32 L=8 nf=4 mult=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=SENSE}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPS W=48 L=8 nf=6 mult=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=READY}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PBIAS}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
@@ -29,20 +31,34 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l11 lab=VSS}
 T {the lvt diode's low VGS keeps the reference's supply dependence small} 600 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MNR1 W=1 L=4 nf=1 mult=1 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l12 lab=SENSE}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l12 lab=READY}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l13 lab=REF}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l15 lab=VSS}
 T {kick: wide, so NGATE climbs past the clamp that the unbiased OTA output and its Miller capacitor make} 800 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPK W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l16 lab=NGATE}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l17 lab=SENSE}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l17 lab=READY}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l19 lab=VDD}
+T {READY also holds the buffer output off until the core carries about half its current} 800 120 0 0 0.2 0.2 {}
 T {wire load estimates} 1000 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 0 0 0 {name=CwSENSE m=1 value=5f}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l20 lab=SENSE}
+C {devices/capa.sym} 1000 0 0 0 {name=CwREADY m=1 value=5f}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=l20 lab=READY}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l21 lab=VSS}
 C {devices/capa.sym} 1100 0 0 0 {name=CwREF m=1 value=5f}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l22 lab=REF}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l23 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPI W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 820 330 0 0 {name=l30 lab=KICK}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l31 lab=READY}
+C {devices/lab_pin.sym} 820 270 0 0 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l33 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=MNI W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 820 420 0 0 {name=l34 lab=KICK}
+C {devices/lab_pin.sym} 780 450 0 0 {name=l35 lab=READY}
+C {devices/lab_pin.sym} 820 480 0 0 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 820 450 0 0 {name=l37 lab=VSS}
+C {devices/capa.sym} 1200 0 0 0 {name=CwKICK m=1 value=5f}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l42 lab=KICK}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l43 lab=VSS}

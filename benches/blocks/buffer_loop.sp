@@ -18,9 +18,9 @@ VTAP TAP 0 {vtap}
 * open loop, broken at INM
 * the tap resistor is silenced so that the noise figure is the buffer's own
 VDD1 VDD1 0 {vsup}
-RTAP1 TAP INP1 200k noisy=0
-CTAP1 INP1 0 5p
-X1 VDD1 0 NBIAS1 INP1 INM1 OUT1 pawl_buffer
+RTAP1 TAP INP1 1.1Meg noisy=0
+CTAP1 INP1 0 2p
+X1 VDD1 0 NBIAS1 INP1 INM1 OUT1 VDD1 pawl_buffer
 CLOAD1 OUT1 0 10p
 LBREAK OUT1 INM1 1e9
 CBREAK INM1 INJ 1
@@ -28,9 +28,9 @@ VINJ INJ 0 dc 0 ac 1
 
 * closed loop, ripple on its own supply
 VDD2 VDD2 0 {vsup} ac 1
-RTAP2 TAP INP2 200k
-CTAP2 INP2 0 5p
-X2 VDD2 0 NBIAS2 INP2 OUT2 OUT2 pawl_buffer
+RTAP2 TAP INP2 1.1Meg
+CTAP2 INP2 0 2p
+X2 VDD2 0 NBIAS2 INP2 OUT2 OUT2 VDD2 pawl_buffer
 CLOAD2 OUT2 0 10p
 
 .control

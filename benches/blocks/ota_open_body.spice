@@ -22,7 +22,7 @@ bloop yloop 0 v = {vcm} + (i(vmn0) - {4u*ptat})*100k
 rloop yloop ysrc 1g noisy=0
 cloop ysrc 0 1
 
-xot vddo vss pbias2 inp inm out pawl_ota
+xot vddo vss pbias2 inp inm out vss pawl_ota
 
 * ngate load: mn0 over its 100 kohm degeneration, into the pbias diode (two lvt w 32, l 8 units)
 xrs ns vss vss sky130_fd_pr__res_high_po W=1 L=308 mult=1 m=1

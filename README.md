@@ -87,8 +87,18 @@ make          # netlists the schematics into build/ and simulates every bench at
 make check    # installs the Python packages, runs the tests and the whole sign-off
 ```
 
-CI runs `bash .ci/run`, which installs the Debian packages it needs, checks that the machine's tools are
-there, and calls `make check`.
+The Python packages of requirements.txt are installed into a virtual environment, build/venv, made by
+`python3 -m venv`, because Debian's own python3 refuses pip outside one. Every Python step runs through
+it: the tests, the scripts, and the measurements that the benches call after each run.
+
+CI runs `bash .ci/run`, which installs with apt-get whatever is missing of make, patch, coreutils,
+python3 and python3-venv, checks that ngspice, xschem, signoff and the PDK are there, and calls
+`make check`.
+
+Three longer runs stay outside CI and keep their results in doc/. `make tap-sweep` moves the middle-arm
+tap at tt. `make crossings` runs every bench of the whole reference once at the 24 crossings of process,
+supply, temperature and passives. `make mismatch` runs the trim bench over 200 fixed-seed mismatch samples
+at tt. JOBS (4 by default) sets how many simulations run at once, each ngspice on one thread.
 
 | tool | used for |
 |---|---|
@@ -96,7 +106,7 @@ there, and calls `make check`.
 | ngspice 45 | every bench |
 | xschem | netlisting the leaf cells |
 | the SKY130 PDK in $PDK_ROOT | device models and xschem symbols |
-| Python 3.11 with numpy and pytest | the measurements in pawl/ and their tests |
+| python3 with venv (python3-venv on Debian) | build/venv, which holds numpy and pytest for the measurements in pawl/, the scripts and the tests |
 
 ## Files
 
@@ -106,6 +116,6 @@ there, and calls `make check`.
 | spice/ | pawl_ota and pawl_bridge, hand-written |
 | benches/ | one ngspice deck a bench, the fixtures they share, and benches/blocks/ for single blocks |
 | pawl/ | box drift, PSRR and settling measurements, with their tests in tests/ |
-| scripts/ | the two schematic generators and the tap sweep |
+| scripts/ | the two schematic generators, the tap sweep, and the crossings and mismatch runs |
 | signoff/ | the configuration, the locked limits and the list of open items |
-| doc/ | the design review, the design notes, and doc/tap_sweep.csv, which make tap-sweep writes |
+| doc/ | the design review, the design notes, and the results of make tap-sweep, make crossings and make mismatch (tap_sweep.csv, crossings.csv, mismatch.csv) |
