@@ -147,18 +147,18 @@ C {devices/lab_pin.sym} 670 250 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {sink, 5 bias units, 10 uA} 690 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 -100 0 0 {name=R1
 W=1
-L=80
+L=160
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 480 -130 0 0 {name=l29 sig_type=std_logic lab=FIRST}
 C {devices/lab_pin.sym} 480 -70 0 0 {name=l30 sig_type=std_logic lab=ZERO}
 C {devices/lab_pin.sym} 460 -100 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {about 26 k, puts the zero on the output pole} 500 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 50 0 0 {name=C1 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+T {about 52 k, puts the zero near the output pole} 500 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 50 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 20 0 0 {name=l32 sig_type=std_logic lab=ZERO}
 C {devices/lab_pin.sym} 480 80 0 0 {name=l33 sig_type=std_logic lab=OUT}
-T {3.5 pF, bottom plate on out} 500 30 0 0 0.2 0.2 {}
+T {1.8 pF, bottom plate on out: half the first cut's, so the loop reaches 10 kHz supply ripple with twice the gain} 500 30 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 0 0 0 {name=Cw1
 m=1
 value=10f

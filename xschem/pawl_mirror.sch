@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {one lvt pmos unit (W 48 in six fingers, L 8) everywhere on PBIAS, so the copies match by count}
-T {lvt keeps PBIAS high enough for MN0 and RS at ss and 1.62 V} -200 -360 0 0 0.25 0.25 {} -200 -420 0 0 0.25 0.25 {}
+T {one lvt pmos unit (W 64 in eight fingers, L 8) everywhere on PBIAS, so the copies match by count} -200 -420 0 0 0.25 0.25 {}
+T {lvt keeps PBIAS high enough for MN0 and RS at ss and 1.62 V} -200 -360 0 0 0.25 0.25 {}
 T {PBIAS is a diode to VDD, so supply ripple reaches the sources' gates and sources alike} -200 -390 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -280 0 0 {name=p2 lab=VSS}
@@ -30,34 +30,34 @@ C {devices/lab_pin.sym} 20 90 0 0 {name=l49 lab=NS}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 0 120 0 0 {name=l51 lab=VSS}
 T {diode: two units, as each source} 200 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP0 W=48 L=8 nf=6 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP0 W=64 L=8 nf=8 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l5 lab=PBIAS}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=PBIAS}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
-T {arm sources: 4 uA each; W 48 brings VDsat near 0.15 V, so B's source stays saturated at 85 C and 1.62 V and keeps the supply out of B} 400 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPX W=48 L=8 nf=6 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {arm sources: 4 uA each; W 64 brings VDsat near 0.15 V at fs, 85 C, so B's source stays saturated at 85 C and 1.62 V and keeps the supply out of B} 400 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPX W=64 L=8 nf=8 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l9 lab=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=PBIAS}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPY W=48 L=8 nf=6 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPY W=64 L=8 nf=8 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=PBIAS}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPA W=48 L=8 nf=6 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPA W=64 L=8 nf=8 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l17 lab=A}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=PBIAS}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPB W=48 L=8 nf=6 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPB W=64 L=8 nf=8 mult=2 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l21 lab=B}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=PBIAS}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=VDD}
 T {bias copy, one unit: 2 uA into the NBIAS diode} 0 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MPN W=48 L=8 nf=6 mult=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MPN W=64 L=8 nf=8 mult=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l25 lab=NBIAS}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=PBIAS}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l27 lab=VDD}

@@ -14,7 +14,7 @@ C {devices/iopin.sym} -200 -240 0 0 {name=p4 lab=NGATE}
 C {devices/opin.sym} -200 -220 0 0 {name=p5 lab=READY}
 C {devices/opin.sym} -200 -200 0 0 {name=p6 lab=KICK}
 T {one lvt unit of pawl_mirror: 2 uA at nominal} 0 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPS W=48 L=8 nf=6 mult=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPS W=64 L=8 nf=8 mult=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=READY}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PBIAS}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
