@@ -6,7 +6,7 @@ CONFIG := signoff/pawl_bridge.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-BENCHES := startup trim drift noise psrr ota_loop buffer_loop supply
+BENCHES := startup trim drift noise psrr ota_loop buffer_loop supply middle_arm
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist layout deps check test signoff tap-sweep crossings mismatch clean

@@ -1,18 +1,27 @@
-pawl-bridge pair_bias: input pair alone at the OTA's tail current, both inputs at the core's level
+pawl-bridge pair_bias: input pair alone with the OTA's tail, loads and the core's input level, all from kit devices
 xdut inp inm d1 d2 tail pawl_ota_pair
 vsupply vdd 0 {vdd}
 
-* tail 8 uA at 27 C, proportional to absolute temperature as the core current is
-btail vdd tail i = 8u * (temper + 273.15) / 300.15
+* bias: a PBIAS2 unit of the mirror as a diode, about 2 uA through 525 kOhm of res_high_po
+xmb pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xrb pb 0 0 sky130_fd_pr__res_high_po W=0.35 L=535 mult=1 m=1
 
-* inputs at Vbe of a 4 uA unit, through about the core's resistance at X and Y
-bcm cm 0 v = 0.71 - 1.7m * (temper - 27)
-rinp cm inp 20k
-rinm cm inm 20k
+* tail: four units, as the OTA's M1
+xmt1 tail pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmt2 tail pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmt3 tail pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmt4 tail pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* drains near the mirror load's gate level
-vd1 d1 0 0.45
-vd2 d2 0 0.45
+* input level: Vbe of a pnp_05v5 unit at two units' current, as at X, reached through 21 kOhm a side
+xmc1 cm pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmc2 cm pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xq 0 0 cm sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 mult=1
+xrinp cm inp 0 sky130_fd_pr__res_high_po W=1.41 L=90 mult=1 m=1
+xrinm cm inm 0 sky130_fd_pr__res_high_po W=1.41 L=90 mult=1 m=1
+
+* loads: the OTA's mirror load, W 32 L 4, four a side, each side as a diode
+xml1 d1 d1 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=32 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=4 m=4
+xml2 d2 d2 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=32 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=4 m=4
 
 .control
 op

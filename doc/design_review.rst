@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan. They
-worked cases by hand from the kit's model files and ran no simulation. Each finding below is covered by a
-bench or a run of this project, named in the last column, and its present result is in the README's table.
+worked cases by hand from the kit's model files and ran no simulation (R1 to R8). The first circuit, on
+schematics at four corners, was reviewed in the same way with its simulation results (R9 to R12). Each
+finding below is covered by a bench or a run of this project, named in the last column, and its present
+result is in the README's tables.
 
 .. list-table::
    :header-rows: 1
@@ -26,18 +28,18 @@ bench or a run of this project, named in the last column, and its present result
      - Drift with the middle arm as first stated. The arms' own resistance (A about 104 kOhm, B about
        275 kOhm) sets the tap's weights, so a 12 kOhm middle arm gives 600 to 715 ppm/C.
      - certain, every corner
-     - RMA 36 kOhm and RMB 1.17 MOhm (the tap at 3.0% of the middle arm from A), chosen by simulation of
-       the whole reference. The string's load moves the level, which the trim absorbs. The datasheet will
-       record that the flat tap follows the level.
-     - drift at every corner; ``make tap-sweep`` moves the tap along the fixed middle arm and records the
-       drift in doc/tap_sweep.csv
+     - RMA 10 and RMB 122 units of 10.6 kOhm (the tap at 7.6% of the middle arm from A), chosen by
+       simulation of the whole reference. The datasheet will record that the flat tap follows the level.
+     - drift at every corner; ``make tap-sweep`` moves units between RMA and RMB and records the drift in
+       doc/tap_sweep.csv
    * - R3
      - Noise at 100 kHz. R1's thermal noise and the shot noise of Q1 and Q2 reach VREF with the same gain
        of 5.4 as the OTA. The total is about 192 nV/rtHz at tt and above 200 at 85 C with res high.
      - likely, hot corners
-     - An 8 pF MIM capacitor on TAP puts a pole near 80 kHz, the OTA tail is 8 uA with long NMOS loads,
-       and the buffer pair is nfet_01v8_lvt of 160 um2 a device.
-     - noise at every corner, slow_hot included; startup shows that the filter still settles in time
+     - A 2 pF MIM capacitor on TAP, behind the 1.1 MOhm that the trim string presents, puts a pole near
+       35 kHz; the OTA tail is 8 uA with long NMOS loads.
+     - noise at every corner and crossing, core and pair extracted; startup shows that the filter still
+       settles in time
    * - R4
      - Start-up sensing X. X passes 0.4 V at picoamperes, so the start-up lets go with the OTA still
        unbiased, and after a 10 us dropout X still holds 0.5 to 0.7 V, so a second ramp finds the core
@@ -65,10 +67,47 @@ bench or a run of this project, named in the last column, and its present result
      - Trim tree at ss, -40 C, 1.62 V. With the NMOS of each gate off and pfet_01v8 at VT 0.8 to 1.1 V, a
        gate can reach megaohms and TAP settles in about 55 us.
      - risk, slow_cold
-     - The tree's PMOS are pfet_01v8_lvt, W 1.5 and L 0.35 um.
+     - The tree's PMOS are pfet_01v8_lvt, W 0.42 and L 0.35 um; with no current through the tree its
+       resistance (45 to 114 kOhm a path) is small against the string's 1.1 MOhm.
      - trim prints the selected path's resistance (path_kohm) at every corner; startup at slow_cold
    * - R8
      - CI time. About 58 runs plus faults come to 64 CPU minutes at 60 s a run.
      - risk
      - One ngspice process a bench, codes looped with alterparam, a bare op for mismatch.
      - the elapsed time that .ci/run prints
+   * - R9
+     - At fs_hot the OTA's lvt pair sat in triode (VSD about 65 mV): drift 90 ppm/C, VREF 0.986 V, PSRR
+       37.6 dB.
+     - certain, fs_hot
+     - The mirror load became nfet_01v8_lvt W 32, L 4, four a side (W/L 32), which sets D1 in the 0.3 V
+       range; the pair keeps at least 0.148 V over its VDsat at every corner and crossing, and the tail
+       0.274 V at slow_cold (R5).
+     - ota_loop prints pair_margin_v and tail_margin_v at every corner; every row at fs_hot; make
+       crossings
+   * - R10
+     - The 2.0 MOhm trim string drew about 0.52 uA from P through RMA, 12% of an arm, so the tap moved the
+       level.
+     - design, every corner
+     - The string is 16.4 MOhm of res_high_po at W 0.35 (about 65 nA), and RD 9 units moves the bridge's
+       balance so that RMB carries about 1 nA at 27 C. RMA carries 61 to 78 nA at 27 C. A PTAT current fed
+       into P was tried and dropped (doc/notes.rst).
+     - middle_arm prints the current in RMA and RMB at 27 C, -40 C and 85 C at every corner
+   * - R11
+     - At cold corners VREF followed VDD - 0.6 V during the ramp, then fell to 0.15 V before it settled.
+     - likely, cold corners
+     - The start-up's READY, low until the core carries about half its current, ties the buffer's FIRST
+       to VDD (M8) and holds VREF at 0 V through an inverter and an NMOS (M11). While READY is low, KICK
+       also holds the OTA's D2 low, so the kick lifts NGATE at once. VREF rises once with no overshoot at
+       every corner and crossing.
+     - startup prints vout_peak_v and overshoot_pct, first start and after the dropout, at every corner;
+       make crossings
+   * - R12
+     - Thin margins before extraction: PSRR 41.3 dB, noise 184.8 nV/rtHz, settling 27.6 us; line
+       regulation about 5 mV/V.
+     - risk, extracted rows
+     - Tree wells on the gates' outputs, a smaller buffer pair and half its Miller capacitor, and arm
+       sources of W 64. With the core and pair extracted: PSRR 43.4 dB (aim 44 missed at fs_hot and by
+       0.04 dB at slow_hot), noise 167.9 nV/rtHz (aim 170 met), settling 26.3 us (aim 25 missed at
+       slow_cold and slow_hot); the attempts are in doc/notes.rst. Line regulation 0.73 to 2.78 mV/V.
+     - every row at five corners with pawl_bridge_core and pawl_ota_pair extracted; psrr prints
+       line_reg_mv_per_v

@@ -1,9 +1,12 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from
-the schematics, from ``signoff sim signoff/pawl_bridge.toml BENCH`` at the corners named, unless a block
-bench under benches/blocks is named.
+Each entry is a failure met while the design was built, with its cause and the fix. Figures are from
+``signoff sim signoff/pawl_bridge.toml BENCH`` at the corners named, unless a block bench under
+benches/blocks is named. Entries up to "Testbenches" come from the first cut, on the schematics alone.
+Those under "Five corners and the drawn core" come from the second, on the schematics with
+``--schematic`` while the cells were changed, and with the core and the OTA pair extracted once they
+were drawn; each entry says which.
 
 Balancing loop
 --------------
@@ -109,6 +112,95 @@ Code chosen at the corner temperature in the startup bench
    trim bench chose code 8 at 27 C. benches/code_search.spice, which both benches now share, sets the
    temperature again after each reset. With the code chosen at 27 C, VREF after power-up is 0.9953 V at
    slow_cold and slow_hot.
+
+Five corners and the drawn core
+-------------------------------
+
+OTA input pair in triode at fs_hot
+   At fs, 1.62 V and 85 C the common mode falls to 0.61 V and the tail to about 0.6 V, while the mirror
+   load (nfet_01v8_lvt, W 8, L 8, two of them) held D1 near 0.55 V. The pair kept 3 mV of VSD over its
+   VDsat, the loop gain fell to 31.7 dB, the drift rose to 91 ppm/C and VREF after power-up to 0.988 V
+   (schematic). The load became W 32, L 4, four of them (W/L 32 against 2), which lowers D1 into the
+   0.3 V range, and the second-stage NMOS kept half of it. ota_loop now prints the pair's VSD less its
+   VDsat (pair_margin_v), through a replica finger held at the pair's bias: 0.148 V at fs_hot and at
+   least 0.148 V over the 24 crossings (extracted pair). The loop gain at fs_hot is 46.8 dB and the
+   drift 25.9 ppm/C.
+
+Middle-arm current of 0.5 uA
+   The first trim string, 2.0 MOhm from P to VSS, drew 0.45 to 0.60 uA through RMA at 27 C (about 12% of
+   an arm), so P sat below A and the tap moved the level. Two cures were tried (schematic):
+
+   - A PTAT current into P from a mirror copy, sized to the string's current at 27 C. The middle arm
+     carried 64 to 77 nA at 27 C, but the copy rises with temperature while the string's V/R current
+     falls, so RMA carried +317 nA at -40 C and -141 nA at 85 C and the drift rose to about 200 ppm/C.
+     Not kept.
+   - A string of 16.4 MOhm (res_high_po at W 0.35, a characterised width, units of 89 um), which draws
+     about 65 nA. With RD at 10 units the bridge itself still crossed 25 nA from A to B at 27 C, so RMA
+     carried 94 to 111 nA. RD went to 9 units, which moves the balance so that RMB carries about 1 nA at
+     27 C, and the tap, retuned by ``make tap-sweep``, went to RMA 10 and RMB 122 units. RMA now carries
+     61 to 78 nA at 27 C at the five corners (middle_arm, core extracted). Kept.
+
+   The higher string resistance gives TAP a source of about 1.1 MOhm, so the filter capacitor on TAP
+   came down from 8 pF: with 8 pF the start took 53 to 76 us, with 4 pF 28 to 62 us; 2 pF is kept.
+
+Supply ripple through the trim tree
+   With the 16.4 MOhm string, PSRR fell to 39.6 dB at fs_hot and 40.7 dB at slow_hot (schematic). The
+   taps were up to 6 dB noisier than P: the tree's pfet_01v8_lvt had their n-wells on VDD, and their
+   junctions and the inverters' gate drive put the ripple on megaohm nodes. Each pair of tree PMOS now
+   has its well on the pair's output node, whose two inputs differ by under one step, and the devices
+   are W 0.42, L 0.35. The taps then carry P's ripple and no more.
+
+Buffer input pair coupling the ripple into TAP
+   The buffer's first-stage output FIRST follows VDD, since it drives the gate of the PMOS output
+   stage. The overlap capacitance of its 80 um pair carried that ripple into TAP, which then sat 5 dB
+   above P (schematic, tt and slow_cold, TAP driven through an ideal follower as a check only). The pair
+   is now W 20, L 2, with a third of the overlap; the buffer's noise is not what limits the noise row
+   (W 20, L 8 gave the same output noise).
+
+Buffer's own supply rejection
+   With TAP clean, the buffer alone gave about -43 dB at 10 kHz at slow_cold: the ripple that C1
+   carries from FIRST to VREF falls as the loop gain at 10 kHz rises. C1 went from 3.5 to 1.8 pF and R1
+   from 26 to 52 kOhm, which doubles the crossover (4.6 to 6.3 MHz) and keeps 62 to 72 degrees. PSRR rose
+   by 2 to 3 dB at every corner.
+
+Arm sources near triode at 85 C and 1.62 V
+   B sits at 1.24 V at fs_hot, which leaves its source 0.38 V against a VDsat of 0.195 V (W 32, L 8), and
+   the ripple on B was -28 dB. L 16 at W 32 (twice the VDsat's share) made it worse, 36.0 dB at fs_hot,
+   and lowered the balancing loop's margin to 54 degrees. W 64 at L 8 brings the VDsat to 0.15 V: PSRR
+   at fs_hot went from 40.5 to 42.1 dB with the first buffer and to 43.4 dB with the second. Kept, with
+   the start-up below.
+
+VREF at 1.4 V during the ramp
+   The buffer's output PMOS conducts while its bias is zero, so VREF followed VDD to 1.10 to 1.50 V before
+   the core was up (tt, slow_cold, slow_hot; schematic). A PMOS (M8) now ties FIRST to VDD while READY,
+   the start-up's sense node, is low. That alone left VREF at 0.78 V at slow_cold, lifted by the ramp
+   through C1 and the drain junction of the output device; an NMOS (M11) now also holds VREF at 0 V
+   through an inverter on READY. VREF rises once and its peak equals its final value at every corner and
+   crossing (startup prints vout_peak_v and overshoot_pct for the first start and after the dropout).
+
+Slow start with the larger mirror units
+   The W 48 and W 64 units put 30 to 40 pF on PBIAS, and at slow_cold the kick needed 10 us to pull PBIAS down:
+   the first start took 44.8 us (schematic). A second kick that pulled PBIAS down directly was tried
+   again: the core came up at once, but at slow_hot the start-up and the balancing loop took turns for
+   8 us, since PBIAS was not where NGATE held it when the kick let go (33.3 us). Not kept. The kick now
+   holds the OTA's D2 low (M7 in pawl_ota_stages) while it is on, so the second stage no longer clamps
+   NGATE and MPK lifts it at once; the core is up 1 to 4 us after the ramp ends. The slowest start is
+   26.3 us at slow_hot (core and pair extracted).
+
+Settling above 25 us at slow_cold and slow_hot
+   The aim of 25 us with the core extracted is missed by 1.0 us at slow_cold and 1.3 us at slow_hot
+   (26.0 and 26.3 us; the row's limit is 30 us). After the core is up, VREF follows TAP, which charges
+   through 1.1 MOhm of string and the string's own capacitance (1.1 pF over 16.4 MOhm) with a time
+   constant of about 4.5 us. Three attempts, recorded above: a second kick on PBIAS (33.3 us), 4 pF and
+   8 pF on TAP (28 to 76 us), and the D2 hold (kept, 26.3 us). A smaller TAP capacitor would trade the
+   noise margin (168 nV/rtHz at fast_hot against an aim of 170).
+
+PSRR under 44 dB at fs_hot and slow_hot
+   The aim of 44 dB is missed at fs_hot (43.4 dB) and slow_hot (43.96 dB), where the arm sources sit
+   near triode; the row's limit of 40 dB is met at every corner and crossing. Attempts: the tree wells
+   (+1 to 3 dB), the buffer's smaller pair and halved C1 (+2 to 3 dB), and the arm source unit at L 16
+   (worse) and W 64 (+0.8 dB, kept). The next step would be a cascode on the A arm only, where the
+   headroom allows one, or a pre-regulated supply for the arms.
 
 Tool facts
 ----------

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Box drift against the middle-arm tap, at one corner: RMA + RMB is held and the tap moved."""
+"""Box drift against the middle-arm tap, at one corner: RMA + RMB is held in units and the tap moved."""
 
 import argparse
 import csv
@@ -10,22 +10,36 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "build/xschem/pawl_bridge_core.spice"
+UNIT = re.compile(r"(?m)^X(RMA|RMB)_\d+ \S+ \S+ (\S+) (.*)$")
 
 
-def lengths(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^X(RMA|RMB) .* L=([\d.]+)", text)}
+def counts(text):
+    found = UNIT.findall(text)
+    if not found:
+        sys.exit(f"tap_sweep: no RMA or RMB units in {CORE}")
+    return {name: sum(1 for unit in found if unit[0] == name) for name in ("RMA", "RMB")}, found[0][1:]
+
+
+def string(name, units, top, bottom, body):
+    nodes = [top] + [f"{name.lower()}_{index}" for index in range(1, units)] + [bottom]
+    return [f"X{name}_{index + 1} {nodes[index]} {nodes[index + 1]} {body[0]} {body[1]}" for index in range(units)]
 
 
 def moved(text, rma, rmb):
-    text = re.sub(r"(?m)^(XRMA .* L=)[\d.]+", rf"\g<1>{rma:g}", text)
-    return re.sub(r"(?m)^(XRMB .* L=)[\d.]+", rf"\g<1>{rmb:g}", text)
+    """The core netlist with the middle arm rebuilt as rma units from A to P and rmb from P to B."""
+    _, body = counts(text)
+    kept = [line for line in text.splitlines() if not UNIT.match(line)]
+    end = max(index for index, line in enumerate(kept) if line.startswith(".ends"))
+    units = string("RMA", rma, "A", "P", body) + string("RMB", rmb, "P", "B", body)
+    return "\n".join(kept[:end] + units + kept[end:]) + "\n"
 
 
 def drift(folder, corner):
     config = folder / "tap.toml"
     config.write_text(f'include = "signoff/pawl_bridge.toml"\n\n[[cell]]\nname = "pawl_bridge_core"\n'
                       f'schematic = "{(folder / "pawl_bridge_core.spice").relative_to(ROOT)}"\n')
-    done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "drift", "--corner", corner],
+    done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "drift", "--corner", corner,
+                           "--schematic", "-j", "1", "--out", str(folder / "runs")],
                           cwd=ROOT, capture_output=True, text=True)
     found = re.search(r"box_ppm_per_c=([-\d.e+]+)", done.stdout)
     if not found:
@@ -36,27 +50,27 @@ def drift(folder, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--shares", default="0.020,0.025,0.030,0.035,0.040,0.045",
-                        help="RMA as a share of RMA + RMB")
+    parser.add_argument("--rma", default="8,9,10,11,12", help="RMA units, the rest of the middle arm in RMB")
     parser.add_argument("--out", default=str(ROOT / "doc/tap_sweep.csv"))
     args = parser.parse_args()
 
     text = CORE.read_text()
-    fixed = lengths(text)
+    fixed, _ = counts(text)
     total = fixed["RMA"] + fixed["RMB"]
     rows = []
-    for share in map(float, args.shares.split(",")):
-        rma = round(total * share, 1)
-        folder = ROOT / "build/tap_sweep" / f"rma_{rma:g}"
+    for rma in map(int, args.rma.split(",")):
+        folder = ROOT / "build/tap_sweep" / f"rma_{rma}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "pawl_bridge_core.spice").write_text(moved(text, rma, total - rma))
-        rows.append((rma, round(total - rma, 1), drift(folder, args.corner)))
-        print(f"RMA {rma:g} um, RMB {total - rma:g} um: {rows[-1][2]:.1f} ppm/C", flush=True)
+        rows.append((rma, total - rma, drift(folder, args.corner)))
+        print(f"RMA {rma} units, RMB {total - rma} units: {rows[-1][2]:.1f} ppm/C", flush=True)
 
     with open(args.out, "w", newline="") as stream:
-        stream.write(f"# written by scripts/tap_sweep.py from signoff sim drift at {args.corner}, schematic\n")
+        stream.write(f"# written by scripts/tap_sweep.py from signoff sim drift at {args.corner}, "
+                     f"schematic of the core with its middle arm rebuilt; the design has RMA {fixed['RMA']} "
+                     f"and RMB {fixed['RMB']} units\n")
         table = csv.writer(stream)
-        table.writerow(["rma_um", "rmb_um", "box_ppm_per_c", "corner", "netlist"])
+        table.writerow(["rma_units", "rmb_units", "box_ppm_per_c", "corner", "netlist"])
         table.writerows([*row, args.corner, "schematic"] for row in rows)
 
 
