@@ -124,9 +124,9 @@ def string(sch):
     # taps t0 (lowest) to t15, P above t15
     x = 0
     y = -200
-    sch.text("string: unit 1 x 34 um (11.4 kohm) a step,", x + 60, y - 130)
-    sch.text("bottom 4 x 1395 um and top 46 um of the same width", x + 60, y - 105)
-    sch.text("2.0 Mohm in all, about 0.5 uA from P", x + 60, y - 80)
+    sch.text("string: unit 0.35 x 89 um (89.5 kohm) a step, W 0.35 being characterised,", x + 60, y - 130)
+    sch.text("bottom 4 x 3652 um and top 482 um of the same width", x + 60, y - 105)
+    sch.text("16.4 Mohm in all, about 65 nA from P, so the middle arm carries under 0.1 uA", x + 60, y - 80)
     sch.resistor("RTOP", x, y, UNIT_W, TOP_L, "P", f"t{TAPS - 1}")
     for tap in range(TAPS - 1, 0, -1):
         y += 100
@@ -154,8 +154,8 @@ def gate(sch, name, x, y, source, drain, on_high, on_low):
 
 def tree(sch):
     x0 = 500
-    sch.text("tree: pmos lvt 1.5 / 0.35 carries the signal,", x0, -420)
-    sch.text("about 19 kohm a gate, 76 kohm a path at ss, -40 C, 1.62 V", x0, -395)
+    sch.text("tree: pmos lvt 0.42 / 0.35 carries the signal, its well on the gate output,", x0, -420)
+    sch.text("so no supply ripple reaches the taps; 45 to 114 kohm a path, small against the string", x0, -395)
     sch.text("nmos 0.42 / 0.15 is nearly off near 1 V, so it is kept small", x0, -370)
     inputs = [f"t{tap}" for tap in range(TAPS)]
     for level in range(BITS):
@@ -194,9 +194,9 @@ def output(sch):
     x = 2400
     y = -200
     sch.mim("CF", x, y, "TAP", "VSS")
-    sch.text("tap filter: 4 x 31.5 um square, 8.0 pF,", x + 60, y - 80)
-    sch.text("pole 80 kHz at code 8 (74 kHz at ss, -40 C) with 130 kohm", x + 60, y - 55)
-    sch.text("behind P and the path", x + 60, y - 30)
+    sch.text("tap filter: 31.5 um square, 2.0 pF, behind 1.1 Mohm of string and path", x + 60, y - 80)
+    sch.text("at code 8; with the string's own 1.1 pF it settles with about 4.5 us", x + 60, y - 55)
+    sch.text("and cuts the core's noise at 100 kHz about threefold", x + 60, y - 30)
     sch.wire_load("TAP", x + 300, y, WIRE_OUTPUT)
     sch.text("wire load estimate, run to the buffer", x + 360, y)
 

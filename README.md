@@ -106,6 +106,9 @@ at 9 and 11.
 
 ## Layout
 
+Areas from `signoff run signoff/pawl_bridge_core.toml` and `signoff run signoff/pawl_ota_pair.toml`,
+drawn layouts:
+
 | cell | picture | area |
 |---|---|---|
 | pawl_bridge_core | doc/pawl_bridge_core.png | 30508 um2 |
