@@ -6,12 +6,12 @@ CONFIG := signoff/pawl_bridge.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-BENCHES := startup trim drift noise psrr ota_loop buffer_loop supply middle_arm
+BENCHES := startup trim drift noise psrr ota_loop buffer_loop supply middle_arm model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout deps check test signoff tap-sweep crossings mismatch clean
+.PHONY: all netlist layout model deps check test signoff tap-sweep crossings mismatch datasheet clean
 
-all: deps netlist layout
+all: deps netlist layout model
 	signoff sim $(CONFIG) $(BENCHES) --corner tt
 
 check: deps netlist test signoff
@@ -28,10 +28,19 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a FAIL stops here
-signoff: deps netlist layout
+signoff: deps netlist layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 netlist: $(NETLISTS)
+
+# the Verilog-A model, loaded by signoff through [spice] osdi; openvaf makes no folder of its own
+OSDI := build/osdi/pawl_bridge.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/pawl_bridge.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
 
 # xschem comments out the top cell's .subckt lines, so they are restored for plain includes
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
@@ -80,3 +89,8 @@ crossings: deps netlist
 # VREF before and after trim over 200 fixed-seed mismatch samples at tt, outside CI
 mismatch: deps netlist
 	$(PYTHON) scripts/mismatch.py --samples 200 --jobs $(JOBS)
+
+# the datasheet's curves in doc/ from fresh runs at the locked corners, core and pair extracted, outside CI;
+# the layout pictures come from make pictures
+datasheet: deps netlist layout pictures
+	$(PYTHON) scripts/datasheet.py --jobs $(JOBS)

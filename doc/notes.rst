@@ -213,3 +213,7 @@ Tool facts
 - ``reset`` restores the deck's ``.temp`` over an earlier ``option temp``.
 - ``circbyline`` lowercases the whole line, which breaks a path to sky130A. The trim block bench writes
   its corner deck with ``echo`` and sources it.
+- After a ``noise`` sweep the current plot is the integrated noise; ``setplot previous`` reaches the
+  spectrum (noise_spectrum bench). Plot numbers are not reliable names after other analyses.
+- signoff refuses a run whose deck sets a temperature other than the corner's; trim_codes sets
+  ``option temp=27`` and is run with ``--at temp=27``, as the trim bench is through its row's ``at``.

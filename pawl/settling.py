@@ -82,6 +82,15 @@ def peak(time, voltage, start, end):
     return float(np.max(window_voltage))
 
 
+def fall(time, voltage, start, end):
+    """Return the largest drop in V of the output below its highest value so far, within one window.
+
+    An output that rises once gives zero; a pulse that comes back down gives its height.
+    """
+    _, _, _, window_voltage = _window(time, voltage, start, end)
+    return float(np.max(np.maximum.accumulate(window_voltage) - window_voltage))
+
+
 def overshoot(top, final):
     """Return the overshoot in percent of |final| of a peak top over a final value."""
     if final == 0:
@@ -111,6 +120,12 @@ def peak_windows(time, voltage, starts, ends):
     return [peak(time, voltage, start, end) for start, end in zip(starts, ends)]
 
 
+def fall_windows(time, voltage, starts, ends):
+    """Largest fall of every window in order; windows must not overlap."""
+    _check_windows(starts, ends)
+    return [fall(time, voltage, start, end) for start, end in zip(starts, ends)]
+
+
 def _times(text):
     try:
         values = [float(item) for item in text.split(",")]
@@ -124,7 +139,7 @@ def _times(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m pawl.settling",
-        description="Settling time, final value, peak and overshoot of a wrdata transient, "
+        description="Settling time, final value, peak, overshoot and largest fall of a wrdata transient, "
         "one window a ramp.",
     )
     parser.add_argument("file", help="wrdata file of a .tran run")
@@ -140,12 +155,14 @@ def main(argv=None):
         voltage = require_real(waveform.vector(name), name, arguments.file)
         settled = settle_windows(waveform.scale, voltage, arguments.starts, arguments.ends)
         peaks = peak_windows(waveform.scale, voltage, arguments.starts, arguments.ends)
+        falls = fall_windows(waveform.scale, voltage, arguments.starts, arguments.ends)
         lines = []
-        for (settling, final), top in zip(settled, peaks):
+        for (settling, final), top, drop in zip(settled, peaks, falls):
             lines.append(("settle_us", settling))
             lines.append(("vout_end_v", final))
             lines.append(("vout_peak_v", top))
             lines.append(("overshoot_pct", overshoot(top, final)))
+            lines.append(("vout_fall_v", drop))
         return lines
 
     return run(measure, parser.prog)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pawl import MeasurementError
-from pawl.settling import overshoot, peak, peak_windows, settle, settle_windows
+from pawl.settling import fall, fall_windows, overshoot, peak, peak_windows, settle, settle_windows
 from pawl.waveform import write
 
 ROOT = pathlib.Path(__file__).parent.parent
@@ -183,6 +183,40 @@ def test_peak_at_an_interpolated_window_end():
     assert peak(time, voltage, 0.0, 50e-6) == pytest.approx(1.5, abs=1e-12)
 
 
+def test_pulse_during_the_ramp_falls_by_its_height():
+    # up to 0.3 V, back to 0 V, then the rise to 1 V
+    time = np.array([0, 3, 5, 10, 20, 50]) * 1e-6
+    voltage = np.array([0.0, 0.3, 0.0, 0.0, 1.0, 1.0])
+    assert fall(time, voltage, 0.0, 50e-6) == pytest.approx(0.3, abs=1e-12)
+
+
+def test_settling_overshoot_is_also_a_fall():
+    time = np.array([0, 10, 20, 21, 50]) * 1e-6
+    voltage = np.array([0.0, 1.0, 1.05, 1.0, 1.0])
+    assert fall(time, voltage, 0.0, 50e-6) == pytest.approx(0.05, abs=1e-12)
+
+
+def test_monotonic_rise_does_not_fall():
+    assert fall(TIME, exponential(TIME, 5e-6, 2e-6), 5e-6, 55e-6) == 0.0
+
+
+def two_pulses(first, second):
+    time = np.array([0, 3, 5, 20, 50, 52, 55, 58, 60, 70, 100]) * 1e-6
+    voltage = np.array([0.0, first, 0.0, 1.0, 1.0, 0.0, 0.0, second, 0.0, 1.0, 1.0])
+    return time, voltage
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.1), (0.1, 0.4)], ids=["larger_first", "larger_second"])
+def test_fall_per_window(first, second):
+    time, voltage = two_pulses(first, second)
+    assert fall_windows(time, voltage, [0, 55e-6], [45e-6, 100e-6]) == pytest.approx([first, second])
+
+
+def test_fall_outside_the_run_fails():
+    with pytest.raises(MeasurementError):
+        fall(TIME, np.ones_like(TIME), -10e-6, 50e-6)
+
+
 def test_monotonic_rise_has_no_overshoot():
     voltage = exponential(TIME, 5e-6, 2e-6)
     top = peak(TIME, voltage, 5e-6, 55e-6)
@@ -284,7 +318,8 @@ def test_command_line_two_windows_in_order(tmp_path):
     assert values(result.stdout, "vout_peak_v") == values(result.stdout, "vout_end_v")
     assert values(result.stdout, "overshoot_pct") == [0.0, 0.0]
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["settle_us", "vout_end_v", "vout_peak_v", "overshoot_pct"] * 2
+    assert names == ["settle_us", "vout_end_v", "vout_peak_v", "overshoot_pct", "vout_fall_v"] * 2
+    assert values(result.stdout, "vout_fall_v") == [0.0, 0.0]
 
 
 @pytest.mark.parametrize(

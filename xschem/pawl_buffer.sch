@@ -202,8 +202,8 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l44 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l45 sig_type=std_logic lab=VSS}
 T {wire load estimates} 900 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -250 0 0 {name=M8
-L=0.5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=M8
+L=1
 W=1
 nf=1
 mult=1
@@ -213,7 +213,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -220 0 1 {name=l46 sig_type=std_logic lab=FIRST}
@@ -222,10 +222,10 @@ C {devices/lab_pin.sym} 880 -250 0 0 {name=l48 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l49 sig_type=std_logic lab=VDD}
 T {hold: while READY is low the core is not yet biased, so FIRST is tied to VDD} 940 -330 0 0 0.2 0.2 {}
 T {and M6 stays off; VREF then rises once, with TAP, when the buffer starts} 940 -305 0 0 0.2 0.2 {}
-T {small, so its off leakage is far below the first stage's 3 uA} 940 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -250 0 0 {name=M9
-L=4
-W=0.42
+T {its off leakage, a few nA at 85 C, is far below the first stage's 3 uA} 940 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -250 0 0 {name=M9
+L=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -234,14 +234,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -220 0 1 {name=l50 sig_type=std_logic lab=READYN}
 C {devices/lab_pin.sym} 1280 -250 0 0 {name=l51 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 1320 -280 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 -250 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -100 0 0 {name=M10
 L=0.5
 W=1
 nf=1
@@ -252,14 +252,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l54 sig_type=std_logic lab=READYN}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l55 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l57 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=M11
 L=0.5
 W=1
 nf=1
@@ -270,12 +270,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 -130 0 1 {name=l58 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l59 sig_type=std_logic lab=READYN}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {inverter, weak pmos: READYN is low once READY passes about 0.5 V} 1340 -330 0 0 0.2 0.2 {}
+T {inverter, weak pmos: READYN is low once READY passes about 0.5 V; lvt, like m8 and m11,} 1340 -330 0 0 0.2 0.2 {}
+T {so the hold and the clamp act from a VDD of about 0.4 V, before m6 can conduct} 1340 -305 0 0 0.2 0.2 {}
 T {clamp: holds VREF at 0 V against the ramp coupled through C1 and M6 until READY} 1540 -160 0 0 0.2 0.2 {}

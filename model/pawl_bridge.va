@@ -1,0 +1,142 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
+    inout VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF;
+    electrical VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF;
+    electrical a, ae, p, b, tap_open, tap, ota_noise, core_noise, buffer_noise;
+
+    parameter real tnom = 27.0;
+
+    // pnp_05v5 unit
+    parameter real is0 = 1e-17 from (0:inf);
+    parameter real xti = 3.0;
+    parameter real eg = 1.12;
+    parameter real nf = 1.0 from (0:inf);
+
+    // res_high_po: core unit, string step, string top and one bottom segment
+    parameter real unit_r0 = 10.6e3 from (0:inf);
+    parameter real unit_tc1 = 0.0;
+    parameter real unit_tc2 = 0.0;
+    parameter real step_r0 = 89.5e3 from (0:inf);
+    parameter real step_tc1 = 0.0;
+    parameter real step_tc2 = 0.0;
+    parameter real top_r0 = 480e3 from (0:inf);
+    parameter real top_tc1 = 0.0;
+    parameter real top_tc2 = 0.0;
+    parameter real bottom_r0 = 3.63e6 from (0:inf);
+    parameter real bottom_tc1 = 0.0;
+    parameter real bottom_tc2 = 0.0;
+
+    // a sample's own scale of each core string, 1 at nominal
+    parameter real r1_scale = 1.0 from (0:inf);
+    parameter real rd_scale = 1.0 from (0:inf);
+    parameter real rb_scale = 1.0 from (0:inf);
+    parameter real rma_scale = 1.0 from (0:inf);
+    parameter real rmb_scale = 1.0 from (0:inf);
+
+    // units of each string
+    parameter integer r1_units = 2;
+    parameter integer rd_units = 9;
+    parameter integer rb_units = 26;
+    parameter integer rma_units = 10;
+    parameter integer rmb_units = 122;
+    parameter integer q2_units = 24;
+    parameter integer steps = 15;
+    parameter integer bottom_segments = 4;
+
+    // balancing loop: V(X) - V(Y), and the currents into Y, A and B over that into X
+    parameter real vos0 = 0.0;
+    parameter real vos1 = 0.0;
+    parameter real vos2 = 0.0;
+    parameter real y_ratio0 = 1.0;
+    parameter real y_ratio1 = 0.0;
+    parameter real y_ratio2 = 0.0;
+    parameter real a_ratio0 = 1.0;
+    parameter real a_ratio1 = 0.0;
+    parameter real a_ratio2 = 0.0;
+    parameter real b_ratio0 = 1.0;
+    parameter real b_ratio1 = 0.0;
+    parameter real b_ratio2 = 0.0;
+
+    // buffer: VREF - TAP
+    parameter real buffer_vos0 = 0.0;
+    parameter real buffer_vos1 = 0.0;
+    parameter real buffer_vos2 = 0.0;
+
+    // tap filter
+    parameter real tap_c = 2e-12 from [0:inf);
+
+    // input noise densities in V^2/Hz: white, and flicker at 1 Hz
+    parameter real ota_white = 0.0 from [0:inf);
+    parameter real ota_flicker = 0.0 from [0:inf);
+    parameter real buffer_white = 0.0 from [0:inf);
+    parameter real buffer_flicker = 0.0 from [0:inf);
+
+    real t, dt, vt, is_t, unit_r, step_r, top_r, bottom_r;
+    real r1, rd, rb, rma, rmb, string_r, below_r, above_r, thevenin_r;
+    real vos, y_ratio, a_ratio, b_ratio, buffer_vos;
+    real i_x, i_a, i_b, code, supply_half;
+
+    analog begin
+        t = $temperature;
+        dt = t - (tnom + `P_CELSIUS0);
+        vt = $vt;
+
+        // saturation current of one unit
+        is_t = is0 * pow(t / (tnom + `P_CELSIUS0), xti / nf)
+               * exp(eg / (nf * vt) * (t / (tnom + `P_CELSIUS0) - 1.0));
+
+        unit_r = unit_r0 * (1.0 + unit_tc1 * dt + unit_tc2 * dt * dt);
+        step_r = step_r0 * (1.0 + step_tc1 * dt + step_tc2 * dt * dt);
+        top_r = top_r0 * (1.0 + top_tc1 * dt + top_tc2 * dt * dt);
+        bottom_r = bottom_r0 * (1.0 + bottom_tc1 * dt + bottom_tc2 * dt * dt);
+        r1 = r1_scale * r1_units * unit_r;
+        rd = rd_scale * rd_units * unit_r;
+        rb = rb_scale * rb_units * unit_r;
+        rma = rma_scale * rma_units * unit_r;
+        rmb = rmb_scale * rmb_units * unit_r;
+
+        vos = vos0 + vos1 * dt + vos2 * dt * dt;
+        y_ratio = y_ratio0 + y_ratio1 * dt + y_ratio2 * dt * dt;
+        a_ratio = a_ratio0 + a_ratio1 * dt + a_ratio2 * dt * dt;
+        b_ratio = b_ratio0 + b_ratio1 * dt + b_ratio2 * dt * dt;
+        buffer_vos = buffer_vos0 + buffer_vos1 * dt + buffer_vos2 * dt * dt;
+
+        // ptat current: Vbe(X) - Vbe(Y) - I(Y) R1 equals the loop's offset
+        V(ota_noise) <+ white_noise(ota_white, "ota") + flicker_noise(ota_flicker, 1.0, "ota");
+        i_x = (nf * vt * ln(q2_units / y_ratio) - vos - V(ota_noise) - V(core_noise)) / (y_ratio * r1);
+
+        // r1's thermal noise and the shot noise of q1 and q2, at the loop's input
+        V(core_noise) <+ white_noise(4.0 * `P_K * t * r1 + 4.0 * `P_Q * nf * nf * vt * vt / abs(i_x), "core");
+        i_a = a_ratio * i_x;
+        i_b = b_ratio * i_x;
+
+        // diode arm, middle arm and resistor arm
+        I(VSS, a) <+ i_a;
+        I(VSS, b) <+ i_b;
+        I(a, ae) <+ V(a, ae) / rd + white_noise(4.0 * `P_K * t / rd, "rd");
+        I(ae, VSS) <+ is_t * (limexp(V(ae, VSS) / (nf * vt)) - 1.0);
+        I(ae, VSS) <+ white_noise(2.0 * `P_Q * abs(i_a), "q3");
+        I(a, p) <+ V(a, p) / rma + white_noise(4.0 * `P_K * t / rma, "rma");
+        I(p, b) <+ V(p, b) / rmb + white_noise(4.0 * `P_K * t / rmb, "rmb");
+        I(b, VSS) <+ V(b, VSS) / rb + white_noise(4.0 * `P_K * t / rb, "rb");
+
+        // trim string: the code's tap and the string's load on P
+        supply_half = 0.5 * V(VDD, VSS);
+        code = (V(TRIM0, VSS) > supply_half ? 1 : 0) + (V(TRIM1, VSS) > supply_half ? 2 : 0)
+               + (V(TRIM2, VSS) > supply_half ? 4 : 0) + (V(TRIM3, VSS) > supply_half ? 8 : 0);
+        string_r = bottom_segments * bottom_r + steps * step_r + top_r;
+        below_r = bottom_segments * bottom_r + code * step_r;
+        above_r = string_r - below_r;
+        thevenin_r = below_r * above_r / string_r;
+        I(p, VSS) <+ V(p, VSS) / string_r;
+        V(tap_open, VSS) <+ V(p, VSS) * below_r / string_r;
+        I(tap_open, tap) <+ V(tap_open, tap) / thevenin_r + white_noise(4.0 * `P_K * t / thevenin_r, "string");
+        I(tap, VSS) <+ ddt(tap_c * V(tap, VSS));
+
+        // buffer
+        V(buffer_noise) <+ white_noise(buffer_white, "buffer") + flicker_noise(buffer_flicker, 1.0, "buffer");
+        V(VREF, VSS) <+ V(tap, VSS) + buffer_vos + V(buffer_noise);
+    end
+endmodule

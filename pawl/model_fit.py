@@ -1,0 +1,112 @@
+"""Fits of the bridge model's parameters to block runs over temperature."""
+
+import math
+
+import numpy as np
+
+from . import MeasurementError, sweep
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+TNOM = 27.0
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (np.asarray(celsius, dtype=float) + KELVIN) / CHARGE
+
+
+def quadratic(celsius, values, tnom=TNOM):
+    """Return (c0, c1, c2) of values = c0 + c1 dT + c2 dT^2, dT from tnom."""
+    celsius, values = sweep(celsius, values, "temperature", "value")
+    if len(celsius) < 3:
+        raise MeasurementError("a quadratic needs at least three temperatures")
+    c2, c1, c0 = np.polyfit(celsius - tnom, values, 2)
+    return float(c0), float(c1), float(c2)
+
+
+def resistor(celsius, ohms, tnom=TNOM):
+    """Return (r0, tc1, tc2) of R = r0 (1 + tc1 dT + tc2 dT^2)."""
+    ohms = np.asarray(ohms, dtype=float)
+    if np.any(ohms <= 0):
+        raise MeasurementError("a resistance is not positive")
+    r0, c1, c2 = quadratic(celsius, ohms, tnom)
+    return r0, c1 / r0, c2 / r0
+
+
+def emission(celsius, delta_vbe, current_ratio, units):
+    """Return the emission coefficient from Vbe(1 unit) - Vbe(units) at current_ratio = I1 / I(units)."""
+    celsius, delta_vbe = sweep(celsius, delta_vbe, "temperature", "delta Vbe")
+    current_ratio = np.asarray(current_ratio, dtype=float)
+    if current_ratio.shape != delta_vbe.shape or np.any(current_ratio <= 0):
+        raise MeasurementError("the current ratios must be positive, one a temperature")
+    ideal = thermal_voltage(celsius) * np.log(units * current_ratio)
+    if np.any(ideal <= 0):
+        raise MeasurementError("the pair gives no positive delta Vbe")
+    return float(np.dot(ideal, delta_vbe) / np.dot(ideal, ideal))
+
+
+def saturation(celsius, current, vbe, nf, tnom=TNOM):
+    """Return (is0, xti, eg) of Is(T) = is0 (T/T0)^(xti/nf) exp(eg/(nf Vt) (T/T0 - 1)).
+
+    Vbe = nf Vt ln(I / Is) makes ln(I) - Vbe / (nf Vt) linear in ln(is0), xti and eg.
+    """
+    celsius, vbe = sweep(celsius, vbe, "temperature", "Vbe")
+    current = np.asarray(current, dtype=float)
+    if current.shape != vbe.shape or np.any(current <= 0):
+        raise MeasurementError("the currents must be positive, one a temperature")
+    if not nf > 0:
+        raise MeasurementError("the emission coefficient must be positive")
+    if len(celsius) < 4:
+        raise MeasurementError("a saturation current fit needs at least four temperatures")
+    kelvin = celsius + KELVIN
+    ratio = kelvin / (tnom + KELVIN)
+    vt = thermal_voltage(celsius)
+    target = np.log(current) - vbe / (nf * vt)
+    terms = np.column_stack([np.ones_like(ratio), np.log(ratio) / nf, (ratio - 1) / (nf * vt)])
+    (log_is0, xti, eg), *_ = np.linalg.lstsq(terms, target, rcond=None)
+    return math.exp(log_is0), float(xti), float(eg)
+
+
+def vbe(celsius, current, is0, xti, eg, nf, tnom=TNOM):
+    """Vbe of the fitted junction, as the model computes it."""
+    celsius = np.asarray(celsius, dtype=float)
+    ratio = (celsius + KELVIN) / (tnom + KELVIN)
+    vt = thermal_voltage(celsius)
+    saturation_current = is0 * ratio ** (xti / nf) * np.exp(eg / (nf * vt) * (ratio - 1))
+    return nf * vt * np.log(np.asarray(current, dtype=float) / saturation_current)
+
+
+def largest_difference(scale, first, second):
+    """Largest |first - second| over a shared scale; both must hold the same points."""
+    scale, first = sweep(scale, first, "scale", "first curve")
+    second = np.asarray(second, dtype=float)
+    if second.shape != first.shape or not np.all(np.isfinite(second)):
+        raise MeasurementError("the two curves differ in length or hold a value that is not finite")
+    return float(np.max(np.abs(first - second)))
+
+
+def white_flicker(low_hz, low_density, high_hz, high_density):
+    """Return (white, flicker) of S(f) = white + flicker / f from two spot densities in V^2/Hz."""
+    if not 0 < low_hz < high_hz:
+        raise MeasurementError("the two frequencies must be positive and in order")
+    if not (low_density > 0 and high_density > 0 and math.isfinite(low_density) and math.isfinite(high_density)):
+        raise MeasurementError("a noise density is not positive and finite")
+    flicker = max((low_density - high_density) / (1 / low_hz - 1 / high_hz), 0.0)
+    white = max(high_density - flicker / high_hz, 0.0)
+    return white, flicker
+
+
+def device_density(printed_lines, instance):
+    """Sum of squares of the leaf noise generators under one instance, from ngspice's 'print all' of a noise plot."""
+    values = {}
+    for name, text in printed_lines:
+        if name.startswith("onoise.") and f".{instance}." in name:
+            values[name] = float(text)
+    if not values:
+        raise MeasurementError(f"no noise generator of {instance} was printed")
+    leaves = [name for name in values if not any(other.startswith(name + ".") for other in values)]
+    total = sum(values[name] ** 2 for name in leaves)
+    if not math.isfinite(total):
+        raise MeasurementError(f"the noise of {instance} is not finite")
+    return total

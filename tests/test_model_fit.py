@@ -1,0 +1,115 @@
+import math
+
+import numpy as np
+import pytest
+
+from pawl import MeasurementError
+from pawl import model_fit
+
+CELSIUS = np.arange(-40.0, 86.0, 5.0)
+
+# a junction with known parameters, biased with a current that rises with temperature
+IS0, XTI, EG, NF = 3.1e-17, 4.2, 1.13, 1.012
+CURRENT = 4e-6 * (CELSIUS + 273.15) / 300.15
+
+
+def junction(celsius=CELSIUS, current=CURRENT, is0=IS0, xti=XTI, eg=EG, nf=NF):
+    return model_fit.vbe(celsius, current, is0, xti, eg, nf)
+
+
+def test_saturation_current_fit_returns_the_known_junction():
+    is0, xti, eg = model_fit.saturation(CELSIUS, CURRENT, junction(), NF)
+    assert is0 == pytest.approx(IS0, rel=1e-6)
+    assert xti == pytest.approx(XTI, abs=1e-6)
+    assert eg == pytest.approx(EG, abs=1e-8)
+
+
+def test_saturation_current_fit_tells_apart_twice_the_gap_and_half_the_current():
+    is0, _, eg = model_fit.saturation(CELSIUS, CURRENT, junction(eg=2 * EG), NF)
+    assert eg == pytest.approx(2 * EG, abs=1e-8)
+    is0, _, _ = model_fit.saturation(CELSIUS, CURRENT / 2, junction(), NF)
+    assert is0 == pytest.approx(IS0 / 2, rel=1e-6)
+
+
+def test_saturation_current_fit_needs_positive_currents():
+    with pytest.raises(MeasurementError):
+        model_fit.saturation(CELSIUS, -CURRENT, junction(), NF)
+
+
+def test_emission_coefficient_of_a_one_to_24_pair():
+    ratio = np.full_like(CELSIUS, 0.9)
+    delta = NF * model_fit.thermal_voltage(CELSIUS) * np.log(24 * ratio)
+    assert model_fit.emission(CELSIUS, delta, ratio, 24) == pytest.approx(NF, abs=1e-9)
+
+
+def test_emission_coefficient_refuses_a_swapped_pair():
+    ratio = np.ones_like(CELSIUS)
+    delta = -model_fit.thermal_voltage(CELSIUS) * math.log(24)
+    with pytest.raises(MeasurementError):
+        model_fit.emission(CELSIUS, delta, ratio, 1 / 24)
+    assert model_fit.emission(CELSIUS, delta, ratio, 24) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_resistor_fit_returns_the_known_coefficients():
+    ohms = 10.6e3 * (1 + 1.2e-3 * (CELSIUS - 27) - 3e-6 * (CELSIUS - 27) ** 2)
+    r0, tc1, tc2 = model_fit.resistor(CELSIUS, ohms)
+    assert r0 == pytest.approx(10.6e3, rel=1e-9)
+    assert tc1 == pytest.approx(1.2e-3, rel=1e-6)
+    assert tc2 == pytest.approx(-3e-6, rel=1e-6)
+
+
+def test_resistor_fit_keeps_the_sign_of_a_falling_resistance():
+    ohms = 10.6e3 * (1 - 2.4e-3 * (CELSIUS - 27))
+    _, tc1, _ = model_fit.resistor(CELSIUS, ohms)
+    assert tc1 == pytest.approx(-2.4e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("ohms", [np.zeros_like(CELSIUS), np.full_like(CELSIUS, np.nan)])
+def test_resistor_fit_refuses_a_garbled_run(ohms):
+    with pytest.raises(MeasurementError):
+        model_fit.resistor(CELSIUS, ohms)
+
+
+def test_quadratic_needs_three_temperatures_in_order():
+    with pytest.raises(MeasurementError):
+        model_fit.quadratic([27.0, 85.0], [1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        model_fit.quadratic([85.0, 27.0, -40.0], [1.0, 2.0, 3.0])
+
+
+def test_white_and_flicker_from_two_spots():
+    white, flicker = 4e-16, 2e-11
+    low, high = white + flicker / 1e4, white + flicker / 1e5
+    fitted = model_fit.white_flicker(1e4, low, 1e5, high)
+    assert fitted == pytest.approx((white, flicker), rel=1e-9)
+
+
+def test_white_and_flicker_refuse_frequencies_out_of_order():
+    with pytest.raises(MeasurementError):
+        model_fit.white_flicker(1e5, 1e-15, 1e4, 2e-15)
+
+
+def test_device_density_sums_the_leaves_of_one_instance():
+    printed = [
+        ("onoise.m.xbuffer.xm1.msky", "5e-9"),
+        ("onoise.m.xbuffer.xm1.msky.id", "3e-9"),
+        ("onoise.m.xbuffer.xm1.msky.1overf", "4e-9"),
+        ("onoise.r.xbuffer.xr1.rbody", "1e-9"),
+        ("onoise.m.xtail.xm1.msky", "7e-9"),
+    ]
+    assert model_fit.device_density(printed, "xbuffer") == pytest.approx(26e-18, rel=1e-12)
+
+
+def test_device_density_fails_when_the_instance_is_missing():
+    with pytest.raises(MeasurementError):
+        model_fit.device_density([("onoise.m.xtail.xm1.msky", "7e-9")], "xbuffer")
+
+
+def test_largest_difference_in_both_orders():
+    scale = np.array([-40.0, 27.0, 85.0])
+    first = np.array([1.000, 1.001, 0.999])
+    second = np.array([1.0005, 1.000, 1.002])
+    assert model_fit.largest_difference(scale, first, second) == pytest.approx(0.003)
+    assert model_fit.largest_difference(scale, second, first) == pytest.approx(0.003)
+    with pytest.raises(MeasurementError):
+        model_fit.largest_difference(scale, first, second[:2])
