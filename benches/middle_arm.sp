@@ -1,4 +1,4 @@
-pawl-bridge middle_arm: current in RMA and RMB at 27 C and at both ends of the range, code 8
+pawl-bridge middle_arm: current in RMA and RMB, and the levels of A, B and P, at 27 C and at both ends of the range, code 8
 .include ../spice/pawl_bridge.spice
 .include static.spice
 xdut vdd 0 trim0 trim1 trim2 trim3 vref pawl_bridge
@@ -20,17 +20,26 @@ foreach celsius -40 27 85
   if $celsius < 0
     let rma_cold_na = rma_na
     let rmb_cold_na = rmb_na
-    print rma_cold_na rmb_cold_na
+    let a_cold_v = v(xdut.xloops.a)
+    let b_cold_v = v(xdut.xloops.b)
+    let p_cold_v = v(xdut.xloops.p)
+    print rma_cold_na rmb_cold_na a_cold_v b_cold_v p_cold_v
   end
   if $celsius = 27
     let rma_27c_na = rma_na
     let rmb_27c_na = rmb_na
-    print rma_27c_na rmb_27c_na
+    let a_27c_v = v(xdut.xloops.a)
+    let b_27c_v = v(xdut.xloops.b)
+    let p_27c_v = v(xdut.xloops.p)
+    print rma_27c_na rmb_27c_na a_27c_v b_27c_v p_27c_v
   end
   if $celsius > 50
     let rma_hot_na = rma_na
     let rmb_hot_na = rmb_na
-    print rma_hot_na rmb_hot_na
+    let a_hot_v = v(xdut.xloops.a)
+    let b_hot_v = v(xdut.xloops.b)
+    let p_hot_v = v(xdut.xloops.p)
+    print rma_hot_na rmb_hot_na a_hot_v b_hot_v p_hot_v
   end
 end
 .endc

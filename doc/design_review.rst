@@ -97,17 +97,19 @@ result is in the README's tables.
      - likely, cold corners
      - The start-up's READY, low until the core carries about half its current, ties the buffer's FIRST
        to VDD (M8) and holds VREF at 0 V through an inverter and an NMOS (M11). While READY is low, KICK
-       also holds the OTA's D2 low, so the kick lifts NGATE at once. VREF rises once with no overshoot at
-       every corner and crossing.
-     - startup prints vout_peak_v and overshoot_pct, first start and after the dropout, at every corner;
-       make crossings
+       also holds the OTA's D2 low, so the kick lifts NGATE at once. The four devices of the hold and the
+       clamp are lvt, so they act from a VDD of about 0.8 V. Below that VREF can pulse to 0.04 to 0.39 V
+       (0.51 V over the crossings) and falls back to 0 V; it then rises once, with no overshoot at any
+       corner or crossing.
+     - startup prints vout_peak_v, overshoot_pct and vout_fall_v, first start and after the dropout, at
+       every corner; make crossings
    * - R12
      - Thin margins before extraction: PSRR 41.3 dB, noise 184.8 nV/rtHz, settling 27.6 us; line
        regulation about 5 mV/V.
      - risk, extracted rows
      - Tree wells on the gates' outputs, a smaller buffer pair and half its Miller capacitor, and arm
-       sources of W 64. With the core and pair extracted: PSRR 43.4 dB (aim 44 missed at fs_hot and by
-       0.04 dB at slow_hot), noise 167.9 nV/rtHz (aim 170 met), settling 26.3 us (aim 25 missed at
-       slow_cold and slow_hot); the attempts are in doc/notes.rst. Line regulation 0.73 to 2.78 mV/V.
+       sources of W 64. With the core and pair extracted: PSRR 43.6 dB (aim 44 missed at fs_hot and by
+       0.03 dB at slow_hot), noise 168.0 nV/rtHz (aim 170 met), settling 26.3 us (aim 25 missed at
+       slow_cold and slow_hot); the attempts are in doc/notes.rst. Line regulation 0.73 to 2.59 mV/V.
      - every row at five corners with pawl_bridge_core and pawl_ota_pair extracted; psrr prints
        line_reg_mv_per_v

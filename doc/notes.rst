@@ -202,6 +202,39 @@ PSRR under 44 dB at fs_hot and slow_hot
    (worse) and W 64 (+0.8 dB, kept). The next step would be a cascode on the A arm only, where the
    headroom allows one, or a pre-regulated supply for the arms.
 
+VREF pulse during the ramp
+   With the hold (M8) and the clamp's inverter and NMOS (M9 to M11) in pfet_01v8 and nfet_01v8, VREF
+   rose to 0.36 to 0.75 V while VDD ramped through 0.25 to 1.25 V, and fell back to 0 V when the clamp
+   took hold: the output PMOS (lvt) conducts from a lower VDD than the regular devices that hold it off
+   (``make datasheet``, startup at the five corners, extracted core and pair). The four devices became
+   lvt. M8 and M11 at W 4 brought the pulse down further but leaked at 85 C (VREF after power-up 0.985 V
+   at fs_hot, against the 0.99 V of the specification), so they stay at W 1 (M8 at L 1). The startup
+   bench now prints the pulse as vout_fall_v, the largest drop of VREF below its highest value so far:
+   0.04 to 0.30 V on the first start and 0.29 to 0.39 V after the dropout, when TAP still holds charge,
+   always while VDD is under about 0.8 V. VREF then stays near 0 V until READY and rises once.
+
+Model and trim search
+---------------------
+
+Loop offset from the loop in place
+   A 1 mV offset at the balancing loop's input moves the PTAT current by about 1.2% and VREF by about 6
+   mV, so the loop's offset and the mirror's copy ratios are taken from a run of the balancing loop with
+   its loads, with 0 V sources between the mirror and the core (the model bench's loop block). An OTA
+   alone in a follower would hold its output at another level and carry another systematic offset.
+
+Model noise above the transistors'
+   The model prints 124.6 to 185.9 nV/rtHz at 100 kHz against the transistors' 99.3 to 168.0 (model
+   bench, five corners). Its balancing loop is ideal, so the OTA's noise reaches VREF with the gain of DC,
+   while the transistor loop crosses over at 108 to 173 kHz and its gain has fallen at 100 kHz. The noise
+   densities are printed beside each other only; the specification asks for agreement of VREF.
+
+Trim search against the transistors
+   The trim search (tt, 200 model samples, spreads from 16 mismatch draws of the blocks) gives a sigma
+   of 0.67% before trim and 0.17% after, codes 5 to 11 and a largest deviation of 0.29% after trim. The
+   200 transistor samples of ``make mismatch`` give 0.63% and 0.17%, codes 5 to 11 and 0.30%. The
+   largest single part of the spread is the buffer's offset (3.7 mV sigma at tt), from its pair of
+   W 20, L 2 and its PMOS load of W 8, L 1.
+
 Tool facts
 ----------
 

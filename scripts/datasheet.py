@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
+import matplotlib.lines
 import matplotlib.ticker
 
 matplotlib.use("Agg")
@@ -192,7 +193,12 @@ def draw_drift(runs, model):
         text += "; dotted and dashed: signoff sim model, extracted core and pair and model, code chosen at 27 C"
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (V)")
-    axes.legend(fontsize=8)
+    handles, labels = axes.get_legend_handles_labels()
+    if model:
+        for style, label in ((":", "transistors, model bench"), ("--", "model")):
+            handles.append(matplotlib.lines.Line2D([], [], linestyle=style, color="0.3"))
+            labels.append(label)
+    axes.legend(handles, labels, fontsize=8, loc="lower left")
     caption(axes, text)
     save(fig, "datasheet_drift.png")
 
