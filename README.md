@@ -11,7 +11,8 @@ The PTAT current comes from a 1 : 24 pair of diode-connected pnp_05v5 held in ba
 Miller OTA with a pfet_01v8_lvt input pair. The OTA drives NGATE, the gate of a degenerated NMOS that sets
 the current of PBIAS, a diode-connected PMOS matched to the four arm sources. The start-up's READY stays
 low until the core carries about half its current; until then it kicks NGATE up, holds the OTA's output
-sink off, and holds the buffer's output at 0 V, so VREF rises once.
+sink off, and holds the buffer's output at 0 V. Once VDD passes about 0.8 V, VREF therefore rises once,
+with no overshoot.
 
 ```
 VDD ──┬──────────────┬───────────┬───────────┬───────────┐
