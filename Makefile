@@ -48,21 +48,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem/raw $< >build/xschem/raw/$*.log 2>&1
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/raw/$*.spice >$@
 
-layout: build/gds/pawl_bridge_core.gds
+layout: build/gds/pawl_bridge_core.gds build/gds/pawl_ota_pair.gds
 
 # magic goes on after an error in the script and exits 0, so the GDS is removed first and must be there after
-build/gds/pawl_bridge_core.gds: layout/pawl_bridge_core.tcl
+build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/pawl_bridge_core.log 2>&1
-	test -s $@
-
-layout: build/gds/pawl_ota_pair.gds
-
-build/gds/pawl_ota_pair.gds: layout/pawl_ota_pair.tcl
-	@mkdir -p build/gds
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/pawl_ota_pair.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1
 	test -s $@
 
 # layout pictures in doc/, drawn by KLayout's python; the core's only once its GDS is built

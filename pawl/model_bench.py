@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError
+from . import MeasurementError, run
 from . import model_fit
 from .waveform import read
 
@@ -91,6 +91,19 @@ def printed(log, name):
     return float(found[0])
 
 
+def spot_noise(name):
+    """Control lines for VREF's noise at 100 kHz, at the corner temperature kept in corner_temp."""
+    return (f"option temp=$corner_temp\nalter vsupply acmag = 1\nnoise v(vref) vsupply lin 1 1e5 1e5\n"
+            f"let {name} = onoise_spectrum * 1e9\nprint {name}")
+
+
+def corner_vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasurementError("SIGNOFF_VDD must be set to the corner's supply") from None
+
+
 def trim_sources(code):
     bits = " ".join(f"bit{bit}='floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})'" for bit in range(4))
     lines = [f".param code={code}", f".param {bits}", "vsupply supply 0 {vdd}", "rsupply supply vdd 2"]
@@ -155,12 +168,7 @@ print code_27c
 {SWEEP}
 {SAVE}wrdata reference.data v(vref)
 
-* spot noise at 100 kHz at the corner temperature
-option temp=$corner_temp
-alter vsupply acmag = 1
-noise v(vref) vsupply lin 1 1e5 1e5
-let noise_nv = onoise_spectrum * 1e9
-print noise_nv
+{spot_noise("noise_nv")}
 .endc"""
     log = bench.run("reference", "pawl-bridge model bench: the whole reference at the code chosen at 27 C", body,
                     ota=False)
@@ -312,11 +320,7 @@ pre_osdi {OSDI}
 set corner_temp = $temp
 {SWEEP}
 {SAVE}wrdata model.data v(vref)
-option temp=$corner_temp
-alter vsupply acmag = 1
-noise v(vref) vsupply lin 1 1e5 1e5
-let model_noise_nv = onoise_spectrum * 1e9
-print model_noise_nv
+{spot_noise("model_noise_nv")}
 .endc"""
     log = bench.run("model", "pawl-bridge model: model/pawl_bridge.va with the fitted card", body, cells=False)
     return bench.data("model.data"), printed(log, "model_noise_nv")
@@ -329,7 +333,7 @@ def main():
         raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     if not OSDI.is_file():
         raise MeasurementError(f"{OSDI} is not built; run make first")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = corner_vdd()
     bench = Bench(folder, header, netlist)
     values = design()
 
@@ -359,12 +363,8 @@ def main():
     for name, value in figures:
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
-        print(f"{name} = {value:.8g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError, KeyError, ValueError) as error:
-        print(f"pawl.model_bench: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run(main, "pawl.model_bench"))

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError
+from . import MeasurementError, run
 from . import model_bench as blocks
 from . import model_fit
 
@@ -168,7 +168,7 @@ def main():
         raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     if not blocks.OSDI.is_file():
         raise MeasurementError(f"{blocks.OSDI} is not built; run make first")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = blocks.corner_vdd()
     bench = blocks.Bench(folder, header, netlist)
     values = blocks.design()
 
@@ -194,13 +194,8 @@ def main():
                ("mean_before_v", float(np.mean(before))),
                ("lowest_code", int(codes.min())), ("highest_code", int(codes.max())),
                ("vos_sigma_mv", sigma["vos"] * 1e3), ("buffer_vos_sigma_mv", sigma["buffer_vos"] * 1e3)]
-    for name, value in figures:
-        print(f"{name} = {value:.8g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError, KeyError, ValueError) as error:
-        print(f"pawl.trim_search: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run(main, "pawl.trim_search"))
