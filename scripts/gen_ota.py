@@ -25,9 +25,6 @@ class Sch:
     def mim(s,x,y,name,W,L,c0,c1):
         s.lines.append('C {sky130_fd_pr/cap_mim_m3_1.sym} %g %g 0 0 {name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X}'%(x,y,name,W,L))
         s.lab(x,y-30,c0); s.lab(x,y+30,c1)
-    def capa(s,x,y,name,val,p,m):
-        s.lines.append('C {capa.sym} %g %g 0 0 {name=%s\nm=1\nvalue=%s}'%(x,y,name,val))
-        s.lab(x,y-30,p); s.lab(x,y+30,m)
     def write(s,cell):
         open(os.path.join(OUT,cell+'.sch'),'w').write(HDR+'\n'.join(s.lines)+'\n')
 
@@ -98,9 +95,6 @@ s.res(600,-250,'R1',1,115,'D2','Z','VSS')
 s.text(640,-260,'37 kohm, just above 1 / gm5')
 s.mim(600,-100,'C1',80,80,'Z','OUT')
 s.text(640,-110,'14.7 pf')
-s.text(900,-400,'wire load estimates')
-for i,(net,val) in enumerate([('D1','5f'),('D2','10f'),('Z','5f'),('OUT','20f'),('TAIL','10f')]):
-    s.capa(900+80*i,-250,'Cw%d'%(i+1),val,net,'VSS')
 s.write('pawl_ota_stages')
 writesym('pawl_ota_stages',['VDD','VSS','PBIAS2','TAIL','D1','D2','OUT','KICK'],
          [('VDD','inout'),('PBIAS2','in'),('TAIL','inout'),('VSS','inout'),('KICK','in')],[('D1','inout'),('D2','inout'),('OUT','out')])

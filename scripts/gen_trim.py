@@ -43,13 +43,6 @@ MIM_W = 31.5
 MIM_L = 31.5
 MIM_MF = 1
 
-# wire load estimates
-WIRE_TAP_NODE = "2f"
-WIRE_TREE_NODE = "2f"
-WIRE_CODE = "15f"
-WIRE_CODE_INVERTED = "10f"
-WIRE_OUTPUT = "10f"
-
 PIN_OFFSETS = {
     "nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pfet": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
@@ -107,13 +100,6 @@ class Schematic:
         )
         self.labels("cap", x, y, {"P": top, "M": bottom})
 
-    def wire_load(self, net, x, y, value):
-        self.lines.append(
-            f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=Cw_{net.lower()}\nm=1\nvalue={value}\n"
-            f"footprint=1206\ndevice=\"ceramic capacitor\"}}"
-        )
-        self.labels("cap", x, y, {"P": net, "M": "VSS"})
-
     def pin(self, kind, name, x, y):
         self.lines.append(
             f"C {{devices/{kind}.sym}} {x} {y} 0 0 {{name=p_{name.lower()} lab={name}}}"
@@ -137,11 +123,6 @@ def string(sch):
         sch.resistor(f"RB{BOTTOM_SEGMENTS - index}", x, y, UNIT_W, BOTTOM_L, nodes[index], nodes[index + 1])
     sch.text("few heads in the bottom, so their drift moves", x + 60, y + 60)
     sch.text("the ratio by about 0.5 ppm/C", x + 60, y + 85)
-
-    y = -200
-    for tap in range(TAPS):
-        sch.wire_load(f"t{tap}", -200, y + 100 * tap, WIRE_TAP_NODE)
-    sch.text("wire load estimates, taps to tree", -330, y - 80)
 
 
 def gate(sch, name, x, y, source, drain, on_high, on_low):
@@ -170,8 +151,6 @@ def tree(sch):
             y = -200 + (200 * 2**level) * index
             gate(sch, f"{level + 1}_{2 * index}", x, y, inputs[2 * index], out, inverted, bit)
             gate(sch, f"{level + 1}_{2 * index + 1}", x, y + 100 * 2**level, inputs[2 * index + 1], out, bit, inverted)
-            if out != "TAP":
-                sch.wire_load(out, x + 330, y + 50, WIRE_TREE_NODE)
         inputs = outputs
 
 
@@ -179,15 +158,12 @@ def inverters(sch):
     x0 = 500
     y0 = -800
     sch.text("code inverters, 0.42 / 0.15 and 0.84 / 0.15", x0, y0 - 130)
-    sch.text("wire load estimates, code lines run over the tree", x0, y0 + 130)
     for level in range(BITS):
         bit = f"TRIM{level}"
         inverted = f"trim{level}_n"
         x = x0 + 450 * level
         sch.mos(f"MPI{level}", "pfet_01v8", x, y0 - 40, INV_PMOS_W, INV_L, inverted, bit, "VDD", "VDD")
         sch.mos(f"MNI{level}", "nfet_01v8", x, y0 + 40, INV_NMOS_W, INV_L, inverted, bit, "VSS", "VSS")
-        sch.wire_load(bit, x + 150, y0, WIRE_CODE)
-        sch.wire_load(inverted, x + 250, y0, WIRE_CODE_INVERTED)
 
 
 def output(sch):
@@ -197,8 +173,6 @@ def output(sch):
     sch.text("tap filter: 31.5 um square, 2.0 pF, behind 1.1 Mohm of string and path", x + 60, y - 80)
     sch.text("at code 8; with the string's own 1.1 pF it settles with about 4.5 us", x + 60, y - 55)
     sch.text("and cuts the core's noise at 100 kHz about threefold", x + 60, y - 30)
-    sch.wire_load("TAP", x + 300, y, WIRE_OUTPUT)
-    sch.text("wire load estimate, run to the buffer", x + 360, y)
 
 
 def write_schematic():

@@ -159,49 +159,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 480 50 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=
 C {devices/lab_pin.sym} 480 20 0 0 {name=l32 sig_type=std_logic lab=ZERO}
 C {devices/lab_pin.sym} 480 80 0 0 {name=l33 sig_type=std_logic lab=OUT}
 T {1.8 pF, bottom plate on out: half the first cut's, so the loop reaches 10 kHz supply ripple with twice the gain} 500 30 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 0 0 0 {name=Cw1
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l34 sig_type=std_logic lab=FIRST}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 980 0 0 0 {name=Cw2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 980 -30 0 0 {name=l36 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 980 30 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1060 0 0 0 {name=Cw3
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l38 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1140 0 0 0 {name=Cw4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1140 -30 0 0 {name=l40 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} 1140 30 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1220 0 0 0 {name=Cw5
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l42 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1300 0 0 0 {name=Cw6
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 -30 0 0 {name=l44 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1300 30 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {wire load estimates} 900 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=M8
 L=1
 W=1

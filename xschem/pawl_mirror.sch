@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=PBIAS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=NGATE}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=NS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 120 0 0 {name=RS W=1 L=308 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 120 0 0 {name=RS W=1.41 L=435 model=res_high_po spiceprefix=X mult=1}
 T {100 kohm} 40 130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l49 lab=NS}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l50 lab=VSS}
@@ -79,16 +79,3 @@ C {devices/lab_pin.sym} 620 330 0 0 {name=l37 lab=PBIAS2}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l38 lab=PBIAS2}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l40 lab=VDD}
-T {wire load estimates} 900 220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 300 0 0 {name=CwPBIAS m=1 value=20f}
-C {devices/lab_pin.sym} 900 270 0 0 {name=l41 lab=PBIAS}
-C {devices/lab_pin.sym} 900 330 0 0 {name=l42 lab=VSS}
-C {devices/capa.sym} 1000 300 0 0 {name=CwNGATE m=1 value=10f}
-C {devices/lab_pin.sym} 1000 270 0 0 {name=l43 lab=NGATE}
-C {devices/lab_pin.sym} 1000 330 0 0 {name=l44 lab=VSS}
-C {devices/capa.sym} 1100 300 0 0 {name=CwNBIAS m=1 value=20f}
-C {devices/lab_pin.sym} 1100 270 0 0 {name=l45 lab=NBIAS}
-C {devices/lab_pin.sym} 1100 330 0 0 {name=l46 lab=VSS}
-C {devices/capa.sym} 1200 300 0 0 {name=CwPBIAS2 m=1 value=20f}
-C {devices/lab_pin.sym} 1200 270 0 0 {name=l47 lab=PBIAS2}
-C {devices/lab_pin.sym} 1200 330 0 0 {name=l48 lab=VSS}

@@ -42,13 +42,6 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l17 lab=READY}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l19 lab=VDD}
 T {READY also holds the buffer output off until the core carries about half its current} 800 120 0 0 0.2 0.2 {}
-T {wire load estimates} 1000 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 0 0 0 {name=CwREADY m=1 value=5f}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l20 lab=READY}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l21 lab=VSS}
-C {devices/capa.sym} 1100 0 0 0 {name=CwREF m=1 value=5f}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l22 lab=REF}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l23 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPI W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l30 lab=KICK}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l31 lab=READY}
@@ -59,6 +52,3 @@ C {devices/lab_pin.sym} 820 420 0 0 {name=l34 lab=KICK}
 C {devices/lab_pin.sym} 780 450 0 0 {name=l35 lab=READY}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 820 450 0 0 {name=l37 lab=VSS}
-C {devices/capa.sym} 1200 0 0 0 {name=CwKICK m=1 value=5f}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l42 lab=KICK}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l43 lab=VSS}
