@@ -11,13 +11,15 @@ LOW = -40.0
 HIGH = 85.0
 REFERENCE = 27.0
 REACH = 0.01
+GAP = 12.5
 
 
-def box_drift(temperature, voltage, low=LOW, high=HIGH, reference=REFERENCE, reach=REACH):
+def box_drift(temperature, voltage, low=LOW, high=HIGH, reference=REFERENCE, reach=REACH, gap=GAP):
     """Return (Vmax - Vmin) / (V(reference) (high - low)) in ppm/C.
 
     Only the points from low to high count. The sweep must reach both ends
-    within reach degrees, and V(reference) is interpolated linearly.
+    within reach degrees, with no two neighbouring points more than gap
+    degrees apart between them, and V(reference) is interpolated linearly.
     """
     temperature, voltage = sweep(temperature, voltage, "temperature", "voltage")
     if temperature[0] > low + reach:
@@ -26,6 +28,11 @@ def box_drift(temperature, voltage, low=LOW, high=HIGH, reference=REFERENCE, rea
         raise MeasurementError(f"the sweep ends at {temperature[-1]:g} C and does not reach {high:g} C")
 
     inside = (temperature >= low - reach) & (temperature <= high + reach)
+    widest = float(np.max(np.diff(temperature[inside]))) if np.count_nonzero(inside) > 1 else high - low
+    if widest > gap:
+        raise MeasurementError(
+            f"the sweep leaves {widest:g} C between two points, more than {gap:g} C, so a bow between them is missed"
+        )
     span = voltage[inside]
     at_reference = float(np.interp(reference, temperature, voltage))
     if at_reference == 0:

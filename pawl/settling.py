@@ -10,6 +10,8 @@ from .waveform import read, require_real, require_scale
 TOLERANCE = 0.01
 QUIET_FRACTION = 0.1
 QUIET_SHARE = 0.25
+LEVEL_SHARE = 0.1
+LOW_VDD = 0.8
 
 
 def _window(time, voltage, start, end):
@@ -38,19 +40,25 @@ def _window(time, voltage, start, end):
     return start, end, window_time, window_voltage
 
 
-def settle(time, voltage, start, end, tolerance=TOLERANCE):
+def settle(time, voltage, start, end, tolerance=TOLERANCE, level=None):
     """Return (settling time in us, final value in V) for one window.
 
     The final value is the output at the end of the window. The settling time
     runs from start to the last time in the window at which the output lies
     more than tolerance |final| from it, found by linear interpolation between
-    samples.
+    samples. Given the level that the output should reach, a final value more
+    than LEVEL_SHARE of it away is an output that never entered its band.
     """
     start, end, window_time, window_voltage = _window(time, voltage, start, end)
     final = float(window_voltage[-1])
     band = tolerance * abs(final)
     if band == 0:
         raise MeasurementError(f"the output is zero at {end:g} s, so it has no settling band")
+    if level is not None and abs(final - level) > LEVEL_SHARE * abs(level):
+        raise MeasurementError(
+            f"the output ends at {final:.6g} V in the window {start:g} s to {end:g} s, so it never enters "
+            f"its band about {level:g} V"
+        )
     error = window_voltage - final
 
     quiet = window_time >= end - QUIET_FRACTION * (end - start)
@@ -91,6 +99,25 @@ def fall(time, voltage, start, end):
     return float(np.max(np.maximum.accumulate(window_voltage) - window_voltage))
 
 
+def low_supply_peak(time, voltage, supply, threshold=LOW_VDD, start=None, end=None):
+    """Return the highest output in V at the samples in [start, end] where the supply lies under threshold.
+
+    Start is the beginning of a power-up and end the end of its window, so the output's decay while
+    the supply falls through the threshold at a later dropout does not count. Returns None where no
+    sample qualifies.
+    """
+    time, voltage = sweep(time, voltage, "time", "voltage")
+    _, supply = sweep(time, supply, "time", "supply")
+    low = supply < threshold
+    if start is not None:
+        low &= time >= start
+    if end is not None:
+        low &= time <= end
+    if not np.any(low):
+        return None
+    return float(np.max(voltage[low]))
+
+
 def overshoot(top, final):
     """Return the overshoot in percent of |final| of a peak top over a final value."""
     if final == 0:
@@ -108,10 +135,10 @@ def _check_windows(starts, ends):
             )
 
 
-def settle_windows(time, voltage, starts, ends, tolerance=TOLERANCE):
+def settle_windows(time, voltage, starts, ends, tolerance=TOLERANCE, level=None):
     """Settle every window in order; windows must not overlap."""
     _check_windows(starts, ends)
-    return [settle(time, voltage, start, end, tolerance) for start, end in zip(starts, ends)]
+    return [settle(time, voltage, start, end, tolerance, level) for start, end in zip(starts, ends)]
 
 
 def peak_windows(time, voltage, starts, ends):
@@ -146,6 +173,8 @@ def main(argv=None):
     parser.add_argument("--starts", type=_times, required=True, help="ramp starts in s, comma-separated")
     parser.add_argument("--ends", type=_times, required=True, help="window ends in s, comma-separated")
     parser.add_argument("--vector", help="output vector (default: the first)")
+    parser.add_argument("--level", type=float, help="level in V that every window's output must reach")
+    parser.add_argument("--supply", help="supply vector; prints the highest output while it is under 0.8 V inside a window")
     arguments = parser.parse_args(argv)
 
     def measure():
@@ -153,7 +182,7 @@ def main(argv=None):
         require_scale(waveform, "time", arguments.file)
         name = arguments.vector or waveform.first_name()
         voltage = require_real(waveform.vector(name), name, arguments.file)
-        settled = settle_windows(waveform.scale, voltage, arguments.starts, arguments.ends)
+        settled = settle_windows(waveform.scale, voltage, arguments.starts, arguments.ends, level=arguments.level)
         peaks = peak_windows(waveform.scale, voltage, arguments.starts, arguments.ends)
         falls = fall_windows(waveform.scale, voltage, arguments.starts, arguments.ends)
         lines = []
@@ -163,6 +192,16 @@ def main(argv=None):
             lines.append(("vout_peak_v", top))
             lines.append(("overshoot_pct", overshoot(top, final)))
             lines.append(("vout_fall_v", drop))
+        if arguments.supply:
+            supply = require_real(waveform.vector(arguments.supply), arguments.supply, arguments.file)
+            tops = [
+                low_supply_peak(waveform.scale, voltage, supply, start=start, end=end)
+                for start, end in zip(arguments.starts, arguments.ends)
+            ]
+            tops = [top for top in tops if top is not None]
+            if not tops:
+                raise MeasurementError(f"{arguments.file}: {arguments.supply} never lies under {LOW_VDD:g} V")
+            lines.append(("low_vdd_v", max(tops)))
         return lines
 
     return run(measure, parser.prog)

@@ -178,3 +178,18 @@ def test_command_line_unknown_vector(tmp_path):
     result = run_drift(path, "--vector", "v(out)")
     assert result.returncode != 0
     assert "no vector" in result.stderr
+
+
+# sweeps that reach both ends with too few points between them
+
+@pytest.mark.parametrize("case", ["drift_ends_only.txt", "drift_coarse.txt"])
+def test_sweep_without_points_between_the_ends_fails(case):
+    result = run_drift(ROOT / "tests/cases" / case)
+    assert result.returncode != 0
+    assert "between two points" in result.stderr
+    assert result.stdout == ""
+
+
+def test_steps_of_the_bench_pass():
+    temperature = np.arange(-40, 85.1, 2.5)
+    assert box_drift(temperature, parabola(temperature, 27, 1e-7)) > 0

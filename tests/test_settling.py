@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 from pawl import MeasurementError
-from pawl.settling import fall, fall_windows, overshoot, peak, peak_windows, settle, settle_windows
+from pawl.settling import (
+    fall, fall_windows, low_supply_peak, overshoot, peak, peak_windows, settle, settle_windows,
+)
 from pawl.waveform import write
 
 ROOT = pathlib.Path(__file__).parent.parent
@@ -393,3 +395,70 @@ def test_command_line_missing_file(tmp_path):
     result = run_settling(tmp_path / "absent.txt", "--starts", "0", "--ends", "55e-6")
     assert result.returncode != 0
     assert "no such file" in result.stderr
+
+
+# a start that never comes up, and VREF while the supply is low
+
+def test_command_line_second_start_that_stays_low_fails():
+    # the second start stays at 0.05 V, inside its own 1% band, so only the level catches it
+    path = ROOT / "tests/cases/startup_second_start_stuck.txt"
+    result = run_settling(path, "--starts", "0,101e-6", "--ends", "100e-6,220e-6", "--level", "1.0")
+    assert result.returncode != 0
+    assert "never enters its band" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_line_low_supply_peak():
+    path = ROOT / "tests/cases/startup_second_start_stuck.txt"
+    result = run_settling(path, "--starts", "0", "--ends", "100e-6", "--level", "1.0", "--supply", "v(vdd)")
+    assert result.returncode == 0, result.stderr
+    # 0.3 V at 0.5 V of supply; the 0.05 V after the dropout at 0 V of supply is lower
+    assert values(result.stdout, "low_vdd_v") == [0.3]
+
+
+def test_level_within_its_share_passes():
+    voltage = exponential(TIME, 0.0, 2e-6, level=0.95)
+    settling, final = settle(TIME, voltage, 0.0, 55e-6, level=1.0)
+    assert final == pytest.approx(0.95, abs=1e-6)
+    assert settling == pytest.approx(2 * LN100, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)], ids=["larger_first", "larger_second"])
+def test_low_supply_peak_takes_the_highest(first, second):
+    time = np.array([0, 1, 2, 3, 4, 5, 6]) * 1e-6
+    voltage = np.array([0.0, first, 0.0, 1.0, second, 0.0, 1.0])
+    supply = np.array([0.0, 0.5, 1.8, 1.8, 0.7, 0.6, 1.8])
+    assert low_supply_peak(time, voltage, supply) == max(first, second)
+
+
+def test_low_supply_peak_ignores_a_high_supply():
+    time = np.array([0, 1, 2]) * 1e-6
+    assert low_supply_peak(time, np.array([0.0, 1.0, 1.0]), np.array([0.5, 1.8, 1.8])) == 0.0
+    assert low_supply_peak(time, np.array([0.0, 1.0, 1.0]), np.array([0.9, 1.8, 1.8])) is None
+
+
+def test_command_line_supply_never_low_fails(tmp_path):
+    path = tmp_path / "startup.txt"
+    write(path, "time", TIME, {"v(vref)": exponential(TIME, 0.0, 2e-6), "v(vdd)": np.full_like(TIME, 1.8)})
+    result = run_settling(path, "--starts", "0", "--ends", "55e-6", "--supply", "v(vdd)")
+    assert result.returncode != 0
+    assert "never lies under" in result.stderr
+
+
+def test_low_supply_peak_counts_from_the_start():
+    # VREF still at 1 V while the supply falls through 0.8 V, then a 0.1 V pulse on the way up
+    time = np.array([0, 1, 2, 3, 4, 5]) * 1e-6
+    voltage = np.array([1.0, 0.9, 0.2, 0.1, 0.0, 1.0])
+    supply = np.array([1.8, 0.5, 0.0, 0.4, 0.7, 1.8])
+    assert low_supply_peak(time, voltage, supply) == 0.9
+    assert low_supply_peak(time, voltage, supply, start=2e-6) == 0.2
+    assert low_supply_peak(time, voltage, supply, start=2.5e-6) == 0.1
+
+
+def test_low_supply_peak_stops_at_the_end():
+    # a power-up pulse of 0.2 V, then VREF still at 0.9 V while a later dropout takes the supply under 0.8 V
+    time = np.array([0, 1, 2, 3, 4, 5]) * 1e-6
+    voltage = np.array([0.0, 0.2, 1.0, 1.0, 0.9, 0.1])
+    supply = np.array([0.0, 0.5, 1.8, 1.8, 0.5, 0.0])
+    assert low_supply_peak(time, voltage, supply, start=0.0) == 0.9
+    assert low_supply_peak(time, voltage, supply, start=0.0, end=3e-6) == 0.2

@@ -51,8 +51,9 @@ def test_transient_file():
     assert len(result.vector("v(in)")) == len(result.scale)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_stored_cases_match_ngspice(tmp_path):
+    # a machine without ngspice fails here rather than skipping
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     shutil.copy(CASES / "ngspice45_rc.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "ngspice45_rc.sp"], cwd=tmp_path, capture_output=True, check=True)
     for name, stored in (("ac.txt", "ngspice45_ac.txt"), ("dc.txt", "ngspice45_temp.txt"), ("tran.txt", "ngspice45_tran.txt")):
