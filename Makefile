@@ -24,7 +24,7 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-test: deps
+test: deps netlist layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a FAIL stops here

@@ -80,18 +80,22 @@ proc tap {net y} {
     via1 $bus_x($net) $y
 }
 
-# pnp array: Q1 in the centre, Q2 around it, a ring of dummies; Q3 left of the middle row
-set array_x [expr {$left + $pnp_pitch}]
+# pnp array: Q1 in the centre of Q2, Q3 in its own column to the right, dummies round both
+set array_x $left
 set array_y 3.0
 set emitter_offset 3.35
-for {set column 0} {$column < 7} {incr column} {
+set columns 9
+for {set column 0} {$column < $columns} {incr column} {
     for {set row 0} {$row < 7} {incr row} {
         set x [expr {$array_x + $pnp_pitch * $column}]
         set y [expr {$array_y + $pnp_pitch * $row}]
         if {$column == 3 && $row == 3} {
             place $pnp Q1 $x $y
             set kind active
-        } elseif {$column == 0 || $column == 6 || $row == 0 || $row == 6} {
+        } elseif {$column == 7 && $row == 3} {
+            place $pnp Q3 $x $y
+            set kind active
+        } elseif {$column == 0 || $column >= 6 || $row == 0 || $row == 6} {
             place $pnp QD_${column}_$row $x $y
             set kind dummy
         } else {
@@ -106,12 +110,8 @@ for {set column 0} {$column < 7} {incr column} {
         }
     }
 }
-set q3_x [expr {$array_x - $pnp_pitch}]
-set q3_y [expr {$array_y + 3 * $pnp_pitch}]
-place $pnp Q3 $q3_x $q3_y
-rect li [expr {$q3_x + 0.3}] [expr {$q3_y + 3.0}] [expr {$q3_x + 1.15}] [expr {$q3_y + 3.7}]
 set array_top [expr {$array_y + 7 * $pnp_pitch + 0.26}]
-set array_right [expr {$array_x + 7 * $pnp_pitch + 0.26}]
+set array_right [expr {$array_x + $columns * $pnp_pitch + 0.26}]
 
 # Q2 emitters, a met2 line a row
 for {set row 1} {$row < 6} {incr row} {
@@ -124,21 +124,24 @@ for {set row 1} {$row < 6} {incr row} {
     }
 }
 
-# Q1 emitter out through the gap between columns 3 and 4
-set x_gap [expr {$array_x + $pnp_pitch * 4 + 0.13}]
-set y [expr {$array_y + $pnp_pitch * 3 + $emitter_offset}]
-rect metal1 [expr {$array_x + $pnp_pitch * 3 + $emitter_offset}] [expr {$y - 0.4}] [expr {$x_gap + 0.3}] [expr {$y + 0.4}]
+# Q1 and Q3 emitters out through the gap right of their columns, each to a track above the array
+proc emitter_out {column track} {
+    global array_x array_y pnp_pitch emitter_offset
+    set x_gap [expr {$array_x + $pnp_pitch * ($column + 1) + 0.13}]
+    set y [expr {$array_y + $pnp_pitch * 3 + $emitter_offset}]
+    rect metal1 [expr {$array_x + $pnp_pitch * $column + $emitter_offset}] [expr {$y - 0.4}] [expr {$x_gap + 0.3}] [expr {$y + 0.4}]
+    rect metal1 [expr {$x_gap - 0.3}] [expr {$y - 0.4}] [expr {$x_gap + 0.3}] [expr {$track + 0.3}]
+    via1 $x_gap $track
+    return $x_gap
+}
 set x_track [expr {$array_top + 1.2}]
-rect metal1 [expr {$x_gap - 0.3}] [expr {$y - 0.4}] [expr {$x_gap + 0.3}] [expr {$x_track + 0.3}]
-via1 $x_gap $x_track
+set a_track [expr {$x_track + 1.0}]
+set x_gap [emitter_out 3 $x_track]
 rect metal2 $bus_x(X) [expr {$x_track - 0.25}] $x_gap [expr {$x_track + 0.25}]
 tap X $x_track
-
-# Q3 emitter, a met2 line above the Q2 line of that row
-set y [expr {$q3_y + $emitter_offset + 1.0}]
-via1 [expr {$q3_x + $emitter_offset}] $y 1.2 0.32
-rect metal2 $bus_x(AE) [expr {$y - 0.25}] [expr {$q3_x + $emitter_offset}] [expr {$y + 0.25}]
-tap AE $y
+set x_gap [emitter_out 7 $a_track]
+rect metal2 $bus_x(AE) [expr {$a_track - 0.25}] $x_gap [expr {$a_track + 0.25}]
+tap AE $a_track
 
 # array collectors to the ring below
 rect viali [expr {$array_x + 1.0}] [expr {$array_y + 0.2}] [expr {$array_right - 1.3}] [expr {$array_y + 0.55}]
@@ -277,7 +280,7 @@ foreach side {-1 1} {
     set tracks($side) [llength $track_end]
 }
 
-set precision_y [expr {$x_track + 1.5 + $track_pitch * $tracks(-1) + $row_half_height}]
+set precision_y [expr {$a_track + 1.5 + $track_pitch * $tracks(-1) + $row_half_height}]
 res_row RP $slots $precision_x $precision_y
 dummy $precision_x $precision_y 0
 dummy $precision_x $precision_y [expr {$slots - 1}]

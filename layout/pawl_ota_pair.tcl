@@ -144,6 +144,20 @@ foreach x [list $ring_left $ring_right] {
     rect metal1 [expr {$x - 0.115}] [expr {$ring_bottom + 0.34}] [expr {$x + 0.115}] [expr {$ring_top - 0.34}]
 }
 
+# p-tap guard ring on VSS around the n-well, strapped in metal1 all round
+set guard_gap 0.75
+box values [um [expr {$ring_left - $guard_gap}]] [um [expr {$ring_bottom - $guard_gap}]] \
+    [um [expr {$ring_right + $guard_gap}]] [um [expr {$ring_top + $guard_gap}]]
+sky130::subconn_guard_draw
+foreach x [list [expr {$ring_left - $guard_gap}] [expr {$ring_right + $guard_gap}]] {
+    rect viali [expr {$x - 0.085}] [expr {$ring_bottom - $guard_gap + 0.4}] [expr {$x + 0.085}] [expr {$ring_top + $guard_gap - 0.4}]
+    rect metal1 [expr {$x - 0.115}] [expr {$ring_bottom - $guard_gap - 0.115}] [expr {$x + 0.115}] [expr {$ring_top + $guard_gap + 0.115}]
+}
+foreach y [list [expr {$ring_bottom - $guard_gap}] [expr {$ring_top + $guard_gap}]] {
+    rect viali [expr {$ring_left - $guard_gap + 0.4}] [expr {$y - 0.085}] [expr {$ring_right + $guard_gap - 0.4}] [expr {$y + 0.085}]
+    rect metal1 [expr {$ring_left - $guard_gap - 0.115}] [expr {$y - 0.115}] [expr {$ring_right + $guard_gap + 0.115}] [expr {$y + 0.115}]
+}
+
 # drain and tail tracks in metal2
 for {set row 0} {$row < 2} {incr row} {
     set y [expr {$row * $row_pitch}]
@@ -190,6 +204,7 @@ port_label INM metal2 $middle [expr {$row_pitch / 2.0}]
 port_label D1 metal3 $d1_x [expr {$row_pitch / 2.0}]
 port_label D2 metal3 $d2_x [expr {$row_pitch / 2.0}]
 port_label TAIL metal2 $middle 0
+port_label VSS metal1 $middle [expr {$ring_bottom - $guard_gap}]
 
 select top cell
 file mkdir build/gds
