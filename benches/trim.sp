@@ -1,4 +1,4 @@
-pawl-bridge trim: VREF at 27 C for every code, and the code nearest 1.00 V
+pawl-bridge trim: the code nearest 1.00 V at 27 C, and its tree path at the corner's temperature
 .include ../spice/pawl_bridge.spice
 .include static.spice
 xdut vdd 0 trim0 trim1 trim2 trim3 vref pawl_bridge
@@ -13,7 +13,8 @@ let vout_v = 0
 let tap_before = 0
 let node_before = 0
 let path_kohm = 0
-set search_temp = $temp
+set corner_temp = $temp
+set search_temp = 27
 
 * untrimmed level at the middle code, before the search
 op
@@ -29,7 +30,9 @@ op
 let vout_v[0] = v(vref)
 print best vout_v
 
-* the path from the selected tap to TAP, from the drop across it at 100 nA
+* the path from the selected tap to TAP at the corner's own temperature, from the drop across it at 100 nA
+option temp=$corner_temp
+op
 let tap_before[0] = v(xdut.xloops.tap)
 let node_before[0] = v(xdut.xloops.xtrim.t$&best)
 alter itest dc = 100n
