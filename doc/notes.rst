@@ -30,11 +30,10 @@ OTA input pair in triode at fast_hot
    fast_hot is now 46 dB and the drift 21.5 ppm/C.
 
 OTA noise above its block target
-   In the block bench (benches/blocks/ota_open.sp at tt) the OTA gave 30.5 nV/rtHz at 100 kHz at its
-   input with nfet_01v8 loads, and gives 26.1 with the nfet_01v8_lvt loads, against a block target of 15.
-   The pair's gm/Id is about 21 at 4 uA a side, and the long mirror load adds more than the pair. The
-   whole reference still meets 200 nV/rtHz at every corner (184.8 at fast_hot), because the TAP filter
-   and the balancing loop's own bandwidth cut it. No fix yet.
+   The pair's gm/Id is about 21 at 4 uA a side, and the long mirror load adds more than the pair, so
+   the OTA's own input noise stays above the block target of 15 nV/rtHz. The whole reference still
+   meets 200 nV/rtHz at every corner (184.8 at fast_hot), because the TAP filter and the balancing
+   loop's own bandwidth cut it. No fix yet.
 
    The noise analysis at fast_hot, summed device by device at VREF, puts the OTA's mirror load (75
    nV/rtHz) and its pair (56) first, then the Y-arm source MPY (80), R1 (70), the A-arm source (51), the
