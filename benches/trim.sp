@@ -5,7 +5,7 @@ xdut vdd 0 trim0 trim1 trim2 trim3 vref pawl_bridge
 cload vref 0 10p
 
 * a test current through the selected path of the tree, off while the code is chosen
-itest 0 xdut.xloops.tap dc 0
+itest 0 xdut.xloops.tap dc 0 ac 0
 
 .control
 * vectors made before the first analysis stay in the const plot, so later analyses keep them
@@ -39,5 +39,15 @@ alter itest dc = 100n
 op
 let path_kohm[0] = ((v(xdut.xloops.tap) - tap_before) - (v(xdut.xloops.xtrim.t$&best) - node_before))/100n/1e3
 print path_kohm
+
+* TAP's filter pole, from the -3 dB point of its impedance with the loop closed
+alter itest dc = 0
+alter itest acmag = 1
+ac dec 50 1k 10meg
+let ztap = vdb(xdut.xloops.tap)
+let zlow = ztap[0] - 3
+meas ac tap_pole_hz when ztap = zlow fall=1
+let tap_pole_khz = tap_pole_hz/1e3
+print tap_pole_khz
 .endc
 .end

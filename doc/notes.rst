@@ -229,10 +229,15 @@ Model noise above the transistors'
 
 Trim search against the transistors
    The trim search (tt, 200 model samples, spreads from 16 mismatch draws of the blocks) gives a sigma
-   of 0.67% before trim and 0.17% after, codes 5 to 11 and a largest deviation of 0.29% after trim. The
-   200 transistor samples of ``make mismatch`` give 0.63% and 0.17%, codes 5 to 11 and 0.30%. The
-   largest single part of the spread is the buffer's offset (3.7 mV sigma at tt), from its pair of
-   W 20, L 2 and its PMOS load of W 8, L 1.
+   of 0.59% before trim and 0.17% after, codes 5 to 10 and a largest deviation of 0.29% after trim. The
+   200 transistor samples of ``make mismatch`` give 0.63% and 0.17%, codes 5 to 11 and 0.30%.
+
+Spread blamed on the buffer
+   An earlier entry named the buffer's offset as the largest part of the spread. The trim search now
+   draws one group of spreads at a time and prints each group's sigma at VREF before trim (tt, code
+   8): the balancing loop's offset 3.99 mV, the buffer's offset 3.82 mV, the mirror's copy ratios
+   2.96 mV, and the pnp and resistor units together 0.90 mV. The loop's offset and the buffer's are
+   about equal, and the mirror follows, so a smaller spread needs all three.
 
 Tool facts
 ----------

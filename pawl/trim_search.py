@@ -127,6 +127,17 @@ def model_samples(nominal, sigma, samples=MODEL_SAMPLES, seed=MODEL_SEED):
     return cards
 
 
+# groups of spreads whose share of VREF's spread before trim is printed
+GROUPS = {"loop_offset": ("vos", "pair_vos"), "mirror_ratios": ("y_ratio", "a_ratio", "b_ratio"),
+          "buffer": ("buffer_vos",),
+          "pnp_resistors": ("log_is0", "r1_scale", "rd_scale", "rb_scale", "rma_scale", "rmb_scale")}
+
+
+def only(sigma, group):
+    """The spreads with every one outside GROUP set to zero."""
+    return {name: (value if name in GROUPS[group] else 0.0) for name, value in sigma.items()}
+
+
 def evaluate(bench, cards):
     """VREF of every sample at every code, at 27 C, as a (samples, codes) array."""
     lines = [blocks.trim_sources(8)]
@@ -187,13 +198,18 @@ def main():
         writer.writerow(["sample", "vref_code8_v", "code", "vref_trimmed_v"])
         writer.writerows((index + 1, before[index], int(codes[index]), after[index]) for index in range(len(codes)))
 
+    shares = []
+    for group in GROUPS:
+        alone = evaluate(bench, model_samples(nominal, only(sigma, group)))[:, 8]
+        shares.append((f"{group}_sigma_mv", float(np.std(alone, ddof=1)) * 1e3))
+
     worst = float(np.max(np.abs(after - 1.0))) * 100
     figures = [("worst_after_trim_pct", worst),
                ("sigma_before_pct", float(np.std(before, ddof=1) / np.mean(before)) * 100),
                ("sigma_after_pct", float(np.std(after, ddof=1) / np.mean(after)) * 100),
                ("mean_before_v", float(np.mean(before))),
                ("lowest_code", int(codes.min())), ("highest_code", int(codes.max())),
-               ("vos_sigma_mv", sigma["vos"] * 1e3), ("buffer_vos_sigma_mv", sigma["buffer_vos"] * 1e3)]
+               ("vos_sigma_mv", sigma["vos"] * 1e3), ("buffer_vos_sigma_mv", sigma["buffer_vos"] * 1e3)] + shares
     return figures
 
 

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""The datasheet's curves as PNGs in doc/, from fresh signoff sim runs, core and OTA pair extracted."""
+"""The datasheet's curves as PNGs in doc/.
+
+Every curve comes from a signoff sim run made here, core and OTA pair extracted, except the transistor
+histogram of the mismatch figure, which reads doc/mismatch.csv as make mismatch left it.
+"""
 
 import argparse
 import csv
@@ -177,27 +181,24 @@ def figure(title):
     return fig, axes
 
 
-def draw_drift(runs, model):
+def draw_drift(runs):
     fig, axes = figure("VREF against temperature, code 8, five corners")
     for index, corner in enumerate(CORNERS):
         temp, vref = wave(written(runs["drift", corner], "drift", "drift.data"), "temp-sweep", "v(vref)")
         axes.plot(temp, vref, color=f"C{index}", label=corner)
+    for index, corner in enumerate(CORNERS):
+        columns = table(written(runs["model", corner], "model", "model_sweep.csv"), MODEL_COLUMNS)
+        axes.plot(columns["temp_c"], columns["vref_extracted_v"], ":", color=f"C{index}")
+        axes.plot(columns["temp_c"], columns["vref_model_v"], "--", color=f"C{index}")
     text = "signoff sim drift --corner C, extracted core and pair; slow_cold and slow_hot differ only in the " \
-           "temperature, which the sweep sets, so their curves coincide"
-    if model:
-        # hook for the model bench: both VREF curves at the code chosen at 27 C, dashed
-        for index, corner in enumerate(CORNERS):
-            columns = table(written(runs["model", corner], "model", "model_sweep.csv"), MODEL_COLUMNS)
-            axes.plot(columns["temp_c"], columns["vref_extracted_v"], ":", color=f"C{index}")
-            axes.plot(columns["temp_c"], columns["vref_model_v"], "--", color=f"C{index}")
-        text += "; dotted and dashed: signoff sim model, extracted core and pair and model, code chosen at 27 C"
+           "temperature, which the sweep sets, so their curves coincide; dotted and dashed: signoff sim model, " \
+           "extracted core and pair and model, code chosen at 27 C"
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (V)")
     handles, labels = axes.get_legend_handles_labels()
-    if model:
-        for style, label in ((":", "transistors, model bench"), ("--", "model")):
-            handles.append(matplotlib.lines.Line2D([], [], linestyle=style, color="0.3"))
-            labels.append(label)
+    for style, label in ((":", "transistors, model bench"), ("--", "model")):
+        handles.append(matplotlib.lines.Line2D([], [], linestyle=style, color="0.3"))
+        labels.append(label)
     axes.legend(handles, labels, fontsize=8, loc="lower left")
     caption(axes, text)
     save(fig, "datasheet_drift.png")
@@ -256,23 +257,17 @@ def draw_trim(runs):
     save(fig, "datasheet_trim.png")
 
 
-def draw_mismatch(runs, search):
+def draw_mismatch(runs):
     transistors = table(DOC / "mismatch.csv", MISMATCH_COLUMNS)
+    samples = table(written(runs["trim_search", "tt"], "trim_search", "trim_search.csv"), SEARCH_COLUMNS)
     fig, (before, after) = plt.subplots(1, 2, figsize=SIZE)
     text = f"doc/mismatch.csv (make mismatch: signoff sim trim --corner tt, {len(transistors['seed'])} seeds), " \
-           "extracted core and pair"
-    samples = None
-    if search:
-        # hook for the trim search: the model's samples beside the transistors'
-        samples = table(written(runs["trim_search", "tt"], "trim_search", "trim_search.csv"), SEARCH_COLUMNS)
-        text += f"; signoff sim trim_search --corner tt, {len(samples['sample'])} samples, model"
+           f"extracted core and pair; signoff sim trim_search --corner tt, {len(samples['sample'])} samples, model"
     for axes, column, title in ((before, "vref_code8_v", "before trim, code 8"),
                                 (after, "vref_trimmed_v", "after trim, code chosen at 27 C")):
-        both = [transistors[column]] + ([samples[column]] if samples is not None else [])
-        bins = np.histogram_bin_edges(np.concatenate(both), bins=20)
+        bins = np.histogram_bin_edges(np.concatenate([transistors[column], samples[column]]), bins=20)
         axes.hist(transistors[column], bins=bins, color="C0", alpha=0.7, label="transistors")
-        if samples is not None:
-            axes.hist(samples[column], bins=bins, histtype="step", color="C3", label="model")
+        axes.hist(samples[column], bins=bins, histtype="step", color="C3", label="model")
         axes.set_title(f"VREF {title}", fontsize=10)
         axes.set_xlabel("VREF (V)")
         axes.grid(True, alpha=0.3)
@@ -294,22 +289,16 @@ def main():
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
-    try:
-        benches = configured_benches(args.config)
-    except DatasheetError as error:
-        sys.exit(f"datasheet: {error}")
-    model = "model" in benches
-    search = "trim_search" in benches
-    if not model:
-        print(f"datasheet: no bench named model in {args.config}, so no model curves")
-    if not search:
-        print(f"datasheet: no bench named trim_search in {args.config}, so no model samples")
-
-    jobs = [(bench, corner) for corner in CORNERS for bench in ("drift", "psrr", "trim_codes")]
+    jobs = [(bench, corner) for corner in CORNERS for bench in ("drift", "psrr", "trim_codes", "model")]
     jobs += [("startup", corner) for corner in ("tt", "slow_cold")]
     jobs += [("noise_spectrum", corner) for corner in ("tt", "fast_hot")]
-    jobs += [("model", corner) for corner in CORNERS] if model else []
-    jobs += [("trim_search", "tt")] if search else []
+    jobs += [("trim_search", "tt")]
+    try:
+        missing = {bench for bench, _ in jobs} - configured_benches(args.config)
+    except DatasheetError as error:
+        sys.exit(f"datasheet: {error}")
+    if missing:
+        sys.exit(f"datasheet: {args.config} has no bench {', '.join(sorted(missing))}")
 
     def one(job):
         bench, corner = job
@@ -328,12 +317,12 @@ def main():
         sys.exit("datasheet: failed:\n  " + "\n  ".join(failed))
 
     try:
-        draw_drift(runs, model)
+        draw_drift(runs)
         draw_noise(runs)
         draw_psrr(runs)
         draw_startup(runs)
         draw_trim(runs)
-        draw_mismatch(runs, search)
+        draw_mismatch(runs)
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")
 
