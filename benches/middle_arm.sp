@@ -8,7 +8,7 @@ cload vref 0 10p
 iunit 0 unit 1u
 xunit unit 0 0 sky130_fd_pr__res_high_po W=1.41 L=44.75 mult=1 m=1
 
-* positive from A towards B; the unit counts are those of scripts/gen_core.py
+* positive from A towards B; the unit counts are the widths of RMA and RMB in xschem/pawl_bridge_core.sch
 .control
 let rma_units = 10
 let rmb_units = 122

@@ -1,5 +1,5 @@
 pawl-bridge pair_bias: input pair alone with the OTA's tail, loads and the core's input level, all from kit devices
-xdut inp inm d1 d2 tail pawl_ota_pair
+xdut inp inm d1 d2 tail 0 pawl_ota_pair
 vsupply vdd 0 {vdd}
 
 * bias: a PBIAS2 unit of the mirror as a diode, about 2 uA through 525 kOhm of res_high_po

@@ -34,10 +34,10 @@ print best vout_v
 option temp=$corner_temp
 op
 let tap_before[0] = v(xdut.xloops.tap)
-let node_before[0] = v(xdut.xloops.xtrim.t$&best)
+let node_before[0] = v("xdut.xloops.xtrim.t[$&best]")
 alter itest dc = 100n
 op
-let path_kohm[0] = ((v(xdut.xloops.tap) - tap_before) - (v(xdut.xloops.xtrim.t$&best) - node_before))/100n/1e3
+let path_kohm[0] = ((v(xdut.xloops.tap) - tap_before) - (v("xdut.xloops.xtrim.t[$&best]") - node_before))/100n/1e3
 print path_kohm
 
 * TAP's filter pole, from the -3 dB point of its impedance with the loop closed

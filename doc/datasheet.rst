@@ -595,7 +595,7 @@ and the project's cells at that corner, swept from -40 to 85 C in 5 C steps:
    * - ota_white, ota_flicker, buffer_white, buffer_flicker
      - the OTA and the buffer as followers, input-referred noise at 10 and 100 kHz
    * - unit counts
-     - scripts/gen_core.py and scripts/gen_trim.py
+     - the instance arrays of xschem/pawl_bridge_core.sch and xschem/pawl_trim.sch
 
 The bench then sweeps the whole reference and the model from -40 to 85 C at the code chosen at 27 C and
 prints the largest difference (model.error_mv), with the spot noise of both at 100 kHz at the corner's

@@ -1,6 +1,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pawl_bridge_core.tcl
 
-# units a string, as in scripts/gen_core.py
+# units a string, as in xschem/pawl_bridge_core.sch
 set count(R1) 2
 set count(RD) 9
 set count(RB) 26

@@ -5,7 +5,6 @@ $SIGNOFF_DIR, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; nothing is read from an
 """
 
 import csv
-import importlib.util
 import math
 import os
 import re
@@ -16,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError, run
-from . import model_fit
+from . import model_fit, schematic
 from .waveform import read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,24 +33,31 @@ JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' 
              "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
 
 
-def script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def design():
-    core, trim = script("gen_core"), script("gen_trim")
+    core = schematic.instances("pawl_bridge_core")
+    trim = schematic.instances("pawl_trim")
+    unit = schematic.device(core, "RMA", "pawl_bridge_core")
+    step = schematic.device(trim, "RU", "pawl_trim")
+    top = schematic.device(trim, "RTOP", "pawl_trim")
+    bottom = schematic.device(trim, "RBOTTOM", "pawl_trim")
+    tap = schematic.device(trim, "CF", "pawl_trim")
+    for name in ("R1", "RD", "RB", "RMB"):
+        other = schematic.device(core, name, "pawl_bridge_core")
+        if (other.number("W"), other.number("L")) != (unit.number("W"), unit.number("L")):
+            raise MeasurementError(f"{name} is not drawn from the core's unit")
+    for other in (top, bottom):
+        if other.number("W") != step.number("W"):
+            raise MeasurementError(f"{other.name} is not as wide as the string's steps")
+    counts = {f"{name.lower()}_units": schematic.device(core, name, "pawl_bridge_core").count
+              for name in ("R1", "RD", "RB", "RMA", "RMB")}
+    counts["q2_units"] = schematic.device(core, "Q2", "pawl_bridge_core").count
+    counts.update({"steps": step.count, "bottom_segments": bottom.count})
     return {
-        "core_w": core.UNIT_W, "core_l": core.UNIT_L,
-        "string_w": trim.UNIT_W, "step_l": trim.UNIT_L, "top_l": trim.TOP_L, "bottom_l": trim.BOTTOM_L,
-        "mim_w": trim.MIM_W, "mim_l": trim.MIM_L, "mim_mf": trim.MIM_MF,
-        "counts": {
-            "r1_units": core.R1_UNITS, "rd_units": core.RD_UNITS, "rb_units": core.RB_UNITS,
-            "rma_units": core.RMA_UNITS, "rmb_units": core.RMB_UNITS, "q2_units": 24,
-            "steps": trim.TAPS - 1, "bottom_segments": trim.BOTTOM_SEGMENTS,
-        },
+        "core_w": unit.number("W"), "core_l": unit.number("L"),
+        "string_w": step.number("W"), "step_l": step.number("L"), "top_l": top.number("L"),
+        "bottom_l": bottom.number("L"),
+        "mim_w": tap.number("W"), "mim_l": tap.number("L"), "mim_units": tap.count,
+        "counts": counts,
     }
 
 
@@ -138,7 +144,7 @@ xbottom bottom 0 0 {res} W={values['string_w']} L={values['bottom_l']} mult=1 m=
 
 * tap capacitor
 vcap cap 0 dc 0 ac 1
-xcap cap 0 sky130_fd_pr__cap_mim_m3_1 W={values['mim_w']} L={values['mim_l']} MF={values['mim_mf']} m=1
+xcap cap 0 sky130_fd_pr__cap_mim_m3_1 W={values['mim_w']} L={values['mim_l']} MF=1 m={values['mim_units']}
 
 .control
 {SWEEP}

@@ -3,35 +3,52 @@
 
 import argparse
 import csv
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORE = ROOT / "build/xschem/pawl_bridge_core.spice"
-UNIT = re.compile(r"(?m)^X(RMA|RMB)_\d+ \S+ \S+ (\S+) (.*)$")
+SCHEMATIC = ROOT / "xschem/pawl_bridge_core.sch"
+ARM = {"RMA": ("A", "P"), "RMB": ("P", "B")}
 
 
 def counts(text):
-    found = UNIT.findall(text)
-    if not found:
-        sys.exit(f"tap_sweep: no RMA or RMB units in {CORE}")
-    return {name: sum(1 for unit in found if unit[0] == name) for name in ("RMA", "RMB")}, found[0][1:]
+    found = dict(re.findall(r"name=(RMA|RMB)\[(\d+):0\]", text))
+    if set(found) != set(ARM):
+        sys.exit(f"tap_sweep: RMA and RMB are not both arrays in {SCHEMATIC}")
+    return {name: int(top) + 1 for name, top in found.items()}
 
 
-def string(name, units, top, bottom, body):
-    nodes = [top] + [f"{name.lower()}_{index}" for index in range(1, units)] + [bottom]
-    return [f"X{name}_{index + 1} {nodes[index]} {nodes[index + 1]} {body[0]} {body[1]}" for index in range(units)]
+def moved(text, units):
+    """The core schematic with each middle-arm array at the given width, its inner nodes relabelled."""
+    for name, count in units.items():
+        top, bottom = ARM[name]
+        inner = f"{name.lower()}[{count - 2}:0]" if count > 1 else None
+        text = re.sub(rf"name={name}\[\d+:0\]", f"name={name}[{count - 1}:0]" if count > 1 else f"name={name}", text)
+        text = re.sub(rf"lab={top},{name.lower()}\[\d+:0\]", f"lab={top},{inner}" if inner else f"lab={top}", text)
+        text = re.sub(rf"lab={name.lower()}\[\d+:0\],{bottom}", f"lab={inner},{bottom}" if inner else f"lab={bottom}",
+                      text)
+    return text
 
 
-def moved(text, rma, rmb):
-    """The core netlist with the middle arm rebuilt as rma units from A to P and rmb from P to B."""
-    _, body = counts(text)
-    kept = [line for line in text.splitlines() if not UNIT.match(line)]
-    end = max(index for index, line in enumerate(kept) if line.startswith(".ends"))
-    units = string("RMA", rma, "A", "P", body) + string("RMB", rmb, "P", "B", body)
-    return "\n".join(kept[:end] + units + kept[end:]) + "\n"
+def netlist(folder, units):
+    """Netlist the moved schematic with xschem, as make netlist does, and check its middle arm."""
+    (folder / SCHEMATIC.name).write_text(moved(SCHEMATIC.read_text(), units))
+    rcfile = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/xschem/xschemrc"
+    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "-o", str(folder),
+                           SCHEMATIC.name], cwd=folder, capture_output=True, text=True)
+    raw = folder / "pawl_bridge_core.spice"
+    if done.returncode != 0 or not raw.is_file():
+        sys.exit(f"tap_sweep: xschem did not netlist {folder.name}:\n{done.stdout}{done.stderr}")
+    lines = [re.sub(r"^\*\*(\.subckt|\.ends)", r"\1", line) for line in raw.read_text().splitlines()
+             if line != ".end"]
+    for name, count in units.items():
+        drawn = sum(1 for line in lines if re.match(rf"X{name}(\[\d+\])? ", line))
+        if drawn != count:
+            sys.exit(f"tap_sweep: {folder.name} netlists {drawn} units of {name}, not {count}")
+    raw.write_text("\n".join(lines) + "\n")
 
 
 def drift(folder, corner):
@@ -54,20 +71,19 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc/tap_sweep.csv"))
     args = parser.parse_args()
 
-    text = CORE.read_text()
-    fixed, _ = counts(text)
+    fixed = counts(SCHEMATIC.read_text())
     total = fixed["RMA"] + fixed["RMB"]
     rows = []
     for rma in map(int, args.rma.split(",")):
         folder = ROOT / "build/tap_sweep" / f"rma_{rma}"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "pawl_bridge_core.spice").write_text(moved(text, rma, total - rma))
+        netlist(folder, {"RMA": rma, "RMB": total - rma})
         rows.append((rma, total - rma, drift(folder, args.corner)))
         print(f"RMA {rma} units, RMB {total - rma} units: {rows[-1][2]:.1f} ppm/C", flush=True)
 
     with open(args.out, "w", newline="") as stream:
         stream.write(f"# written by scripts/tap_sweep.py from signoff sim drift at {args.corner}, "
-                     f"schematic of the core with its middle arm rebuilt; the design has RMA {fixed['RMA']} "
+                     f"schematic of the core with its middle-arm arrays resized; the design has RMA {fixed['RMA']} "
                      f"and RMB {fixed['RMB']} units\n")
         table = csv.writer(stream)
         table.writerow(["rma_units", "rmb_units", "box_ppm_per_c", "corner", "netlist"])
