@@ -61,7 +61,7 @@ ppm/C at fs_hot. The two settings are not wholly apart, because the slope of A h
 RD moves the flat tap with the level. When RD went from 10 to 9 units the tap was chosen again
 (doc/notes.rst, "Middle-arm current of 0.5 uA").
 
-**Middle-arm current.** The trim string, 16.4 MOhm of res_high_po at W 0.35 from P to VSS, draws about
+**Middle-arm current.** The trim string, 16.1 MOhm of res_high_po at W 0.35 from P to VSS, draws about
 65 nA from P. At 27 C the bridge is balanced so that nearly all of it comes from A through RMA. Away from
 27 C the arms move apart and a current crosses the middle arm on top of the string's, from A to B when
 cold and from B to A when hot. Currents are positive from A towards B (run T, middle_arm):

@@ -15,23 +15,23 @@ C {devices/ipin.sym} -400 -620 0 0 {name=p7 lab=TRIM3}
 C {devices/opin.sym} -400 -590 0 0 {name=p8 lab=TAP}
 T {string} 0 -480 0 0 0.2 0.2 {}
 T {res_high_po at W 0.35, a width that the kit characterises} 0 -455 0 0 0.2 0.2 {}
-T {16.4 mohm in all draws about 65 na from P, so the middle arm carries under 0.1 ua} 0 -430 0 0 0.2 0.2 {}
+T {16.1 mohm in all at tt draws about 66 na from P, so the middle arm carries under 0.1 ua} 0 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=RTOP W=0.35 L=482 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=P}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=t[15]}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l3 lab=VSS}
-T {top, 482 um} 40 -300 0 0 0.2 0.2 {}
+T {top, 482 um, 469 kohm} 40 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -150 0 0 {name=RU[15:1] W=0.35 L=89 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -180 0 0 {name=l4 lab=t[15:1]}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l5 lab=t[14:0]}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l6 lab=VSS}
-T {one step a unit, 89.5 kohm, about 6 mv at VREF} 40 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RBOTTOM[3:0] W=0.35 L=3652 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l7 lab=t[0],bottom[2:0]}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l8 lab=bottom[2:0],VSS}
+T {one step a unit, 87.4 kohm at tt, about 6 mv at VREF} 40 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RBOTTOM[163:0] W=0.35 L=89 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l7 lab=t[0],bottom[162:0]}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l8 lab=bottom[162:0],VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l9 lab=VSS}
-T {bottom, four equal units of 3652 um, 14.5 mohm: code 8 lands near 1.00 v at tt,} 40 0 0 0 0.2 0.2 {}
-T {so the 16 codes reach about 45 mv either side} 40 25 0 0 0.2 0.2 {}
+T {bottom, 164 step units, 14.3 mohm: code 8 lands near 1.00 v at tt} 40 0 0 0 0.2 0.2 {}
+T {drawn as the steps are, so the heads of the layout are in the schematic and the ratio holds over temperature} 40 25 0 0 0.2 0.2 {}
 T {code inverters} 600 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -780 0 0 {name=MPI[3:0] W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -750 0 1 {name=l10 lab=trim_n[3:0]}

@@ -30,10 +30,10 @@ VDD ──┬──────────────┬───────�
 | pawl_bridge_core | xschem; drawn, layout/pawl_bridge_core.tcl | Q1, Q2 (24 units), Q3 of pnp_05v5_W3p40L3p40; R1 2, RD 9, RB 26, RMA 10 and RMB 122 units of res_high_po, W 1.41 L 44.75 (10.6 kOhm) |
 | pawl_mirror | xschem | PBIAS diode and arm sources (pfet_01v8_lvt units, W 64 L 8), MN0 with RS = 100 kOhm, NBIAS and PBIAS2 |
 | pawl_ota_pair | xschem; drawn, layout/pawl_ota_pair.tcl | pfet_01v8_lvt pair, W 500 L 0.5 a side, ABBA with dummies, n-well on the tail |
-| pawl_ota_stages | xschem | 8 uA tail, nfet_01v8_lvt mirror load W 32 L 4, NMOS second stage, 14.7 pF Miller capacitor, the start-up's hold on D2 |
+| pawl_ota_stages | xschem | 8 uA tail, nfet_01v8_lvt mirror load W 32 L 4, NMOS second stage, 12.9 pF Miller capacitor in eight MIM units with a 37.7 kOhm nulling resistor, the start-up's hold on D2 |
 | pawl_ota | SPICE | pawl_ota_pair + pawl_ota_stages |
 | pawl_startup | xschem | a one-unit copy of the core current against a res_high_po reference (READY), the kick on NGATE, and KICK |
-| pawl_trim | xschem | 16.4 MOhm string of res_high_po at W 0.35, 16 taps, four levels of transmission gates with their wells on their outputs, 2 pF MIM on TAP |
+| pawl_trim | xschem | 16.1 MOhm string of res_high_po units at W 0.35 L 89 (steps and bottom alike), 16 taps, four levels of transmission gates with their wells on their outputs, 2 pF on TAP in two MIM units |
 | pawl_buffer | xschem | nfet_01v8_lvt pair W 20 L 2, PMOS second stage, 1.8 pF Miller capacitor, 10 uA output sink, output held low until READY |
 | pawl_bridge | SPICE | the top, with pawl_bridge_loops, the same circuit with its two loops brought out to ports |
 | pawl_bridge (model) | Verilog-A, model/pawl_bridge.va | the bridge's equations, with parameters fitted at each corner by the model bench |
