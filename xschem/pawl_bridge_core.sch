@@ -41,7 +41,7 @@ C {sky130_fd_pr/pnp_05v5.sym} 700 0 0 0 {name=Q3 model=pnp_05v5_W3p40L3p40 m=1 s
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l13 lab=AE}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l15 lab=VSS}
-T {one unit beside the array} 700 60 0 0 0.2 0.2 {}
+T {one unit in its own column right of the array, with dummies round it} 700 60 0 0 0.2 0.2 {}
 T {resistor arm} 1100 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=RB[25:0] W=1.41 L=44.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 -230 0 0 {name=l16 lab=B,rb[24:0]}
