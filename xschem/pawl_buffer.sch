@@ -13,10 +13,10 @@ C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=INM}
 C {devices/opin.sym} -400 0 0 0 {name=p6 lab=OUT}
 C {devices/ipin.sym} -400 40 0 0 {name=p7 lab=READY}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=M3
-L=1
-W=8
+L=2
+W=16
 nf=2
-mult=3
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -31,10 +31,10 @@ C {devices/lab_pin.sym} 20 -280 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l3 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -250 0 0 {name=M4
-L=1
-W=8
+L=2
+W=16
 nf=2
-mult=3
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 320 -220 0 1 {name=l5 sig_type=std_logic lab=FIRST}
 C {devices/lab_pin.sym} 320 -280 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=l7 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {load, 3 x 8/1 a side} 40 -320 0 0 0.2 0.2 {}
+T {load, one 16/2 a side: L 2 for the first stage's gain, which sets the load regulation} 40 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=2
 W=20
@@ -91,7 +91,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 150 250 0 0 {name=M5
 L=2
 W=4
 nf=1
-mult=3
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 170 220 0 1 {name=l17 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 170 280 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 130 250 0 0 {name=l19 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 170 250 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {tail, 3 bias units, 6 uA} 190 300 0 0 0.2 0.2 {}
+T {tail, 2 bias units, 4 uA: the third unit went to the sink} 190 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 -250 0 0 {name=M6
 L=1
 W=8
@@ -124,13 +124,13 @@ C {devices/lab_pin.sym} 670 -220 0 1 {name=l21 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 670 -280 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 630 -250 0 0 {name=l23 sig_type=std_logic lab=FIRST}
 C {devices/lab_pin.sym} 670 -250 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {10 load units at the load density,} 690 -330 0 0 0.2 0.2 {}
-T {so no systematic offset} 690 -305 0 0 0.2 0.2 {}
+T {10 units of 8/1, 1.6 uA per unit of W/L at idle against the load's 2,} 690 -330 0 0 0.2 0.2 {}
+T {so the systematic offset stays small over temperature} 690 -305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 250 0 0 {name=M7
 L=2
 W=4
 nf=1
-mult=5
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -142,19 +142,19 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 670 220 0 1 {name=l25 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 670 280 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 630 250 0 0 {name=l27 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 630 250 0 0 {name=l27 sig_type=std_logic lab=SINKG}
 C {devices/lab_pin.sym} 670 250 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {sink, 5 bias units, 10 uA} 690 300 0 0 0.2 0.2 {}
+T {sink, 8 bias units, 16 uA: 11.5 uA at slow_cold, so 10 uA sunk leaves 1.6 uA in M6} 690 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 -100 0 0 {name=R1
-W=1
-L=160
+W=1.41
+L=95
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 480 -130 0 0 {name=l29 sig_type=std_logic lab=FIRST}
 C {devices/lab_pin.sym} 480 -70 0 0 {name=l30 sig_type=std_logic lab=ZERO}
 C {devices/lab_pin.sym} 460 -100 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {about 52 k, puts the zero near the output pole} 500 -140 0 0 0.2 0.2 {}
+T {22 k, under 1 / gm of the pair, so the loop gain above the zero stays below unity} 500 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 50 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 20 0 0 {name=l32 sig_type=std_logic lab=ZERO}
 C {devices/lab_pin.sym} 480 80 0 0 {name=l33 sig_type=std_logic lab=OUT}
@@ -237,3 +237,22 @@ C {devices/lab_pin.sym} 1520 -100 0 1 {name=l61 sig_type=std_logic lab=VSS}
 T {inverter, weak pmos: READYN is low once READY passes about 0.5 V; lvt, like m8 and m11,} 1340 -330 0 0 0.2 0.2 {}
 T {so the hold and the clamp act from a VDD of about 0.4 V, before m6 can conduct} 1340 -305 0 0 0.2 0.2 {}
 T {clamp: holds VREF at 0 V against the ramp coupled through C1 and M6 until READY} 1540 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 480 400 0 0 {name=RB
+W=0.35
+L=165
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 480 370 0 0 {name=l62 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 480 430 0 0 {name=l63 sig_type=std_logic lab=SINKG}
+C {devices/lab_pin.sym} 460 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {165 k: with CK and M7's gate a corner near 600 kHz} 500 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 550 0 0 {name=CK model=cap_mim_m3_1 W=30 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 520 0 0 {name=l65 sig_type=std_logic lab=FIRST}
+C {devices/lab_pin.sym} 480 580 0 0 {name=l66 sig_type=std_logic lab=SINKG}
+T {1.2 pF: FIRST drives the sink too above the corner, so the output stage keeps its gm} 500 530 0 0 0.2 0.2 {}
+T {when M6 is nearly off with 10 uA sunk into 60 pF; a larger CK loads FIRST and costs supply rejection} 500 555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 550 0 0 {name=CO[5:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 520 0 0 {name=l67 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 800 580 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {output load, 6 units of 1.82 pF: an open VREF is no lighter than 10 pF outside} 820 530 0 0 0.2 0.2 {}

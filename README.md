@@ -34,7 +34,7 @@ VDD ──┬──────────────┬───────�
 | pawl_ota | SPICE | pawl_ota_pair + pawl_ota_stages |
 | pawl_startup | xschem | a one-unit copy of the core current against a res_high_po reference (READY), the kick on NGATE, and KICK |
 | pawl_trim | xschem | 16.1 MOhm string of res_high_po units at W 0.35 L 89 (steps and bottom alike), 16 taps, four levels of transmission gates with their wells on their outputs, 2 pF on TAP in two MIM units |
-| pawl_buffer | xschem | nfet_01v8_lvt pair W 20 L 2, PMOS second stage, 1.8 pF Miller capacitor, 10 uA output sink, output held low until READY |
+| pawl_buffer | xschem | nfet_01v8_lvt pair W 20 L 2 on a 4 uA tail, PMOS second stage, 1.8 pF Miller capacitor with 22 kOhm, 16 uA output sink also driven from the first stage above about 600 kHz, 10.9 pF of MIM on VREF, output held low until READY |
 | pawl_bridge | SPICE | the top, with pawl_bridge_loops, the same circuit with its two loops brought out to ports |
 | pawl_bridge (model) | Verilog-A, model/pawl_bridge.va | the bridge's equations, with parameters fitted at each corner by the model bench |
 
@@ -49,7 +49,7 @@ there is no logic bench, reset test or digital flow.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate, and collector of every pnp_05v5 |
 | TRIM0 to TRIM3 | input | trim code, CMOS levels, static; TRIM0 is the LSB, a higher code gives a higher VREF, and code 8 is the middle |
-| VREF | output | 1.00 V after trim, for a 10 pF load |
+| VREF | output | 1.00 V after trim; stable from an open pin to 50 pF outside, from 10 uA sunk to 100 uA sourced |
 
 ## Results
 
