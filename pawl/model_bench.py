@@ -192,7 +192,7 @@ viy ym yc 0
 via am ac 0
 vib bm bc 0
 xota vdd 0 pbias2 xc yc ngate kick pawl_ota
-xstartup vdd 0 pbias ngate ready kick pawl_startup
+xstartup vdd 0 pbias nbias p ngate ready kick pawl_startup
 xtrim vdd 0 p trim0 trim1 trim2 trim3 tap pawl_trim
 xbuffer vdd 0 nbias tap vref vref ready pawl_buffer
 cload vref 0 10p"""

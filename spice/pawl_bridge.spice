@@ -11,7 +11,7 @@ xloops VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREF NGATE NGATE VREF pawl_bridge_loops
 xcore X Y A B P VSS pawl_bridge_core
 xmirror VDD VSS NGATE PBIAS X Y A B NBIAS PBIAS2 pawl_mirror
 xota VDD VSS PBIAS2 X Y OTAOUT KICK pawl_ota
-xstartup VDD VSS PBIAS NGATE READY KICK pawl_startup
+xstartup VDD VSS PBIAS NBIAS P NGATE READY KICK pawl_startup
 xtrim VDD VSS P TRIM0 TRIM1 TRIM2 TRIM3 TAP pawl_trim
 xbuffer VDD VSS NBIAS TAP FEEDBACK VREF READY pawl_buffer
 

@@ -121,7 +121,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 670 -220 0 1 {name=l21 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 670 -280 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 670 -280 0 1 {name=l22 sig_type=std_logic lab=SOURCE}
 C {devices/lab_pin.sym} 630 -250 0 0 {name=l23 sig_type=std_logic lab=FIRST}
 C {devices/lab_pin.sym} 670 -250 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {10 units of 8/1, 1.6 uA per unit of W/L at idle against the load's 2,} 690 -330 0 0 0.2 0.2 {}
@@ -181,8 +181,8 @@ T {hold: while READY is low the core is not yet biased, so FIRST is tied to VDD}
 T {and M6 stays off; VREF then rises once, with TAP, when the buffer starts} 940 -305 0 0 0.2 0.2 {}
 T {its off leakage, a few nA at 85 C, is far below the first stage's 3 uA} 940 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -250 0 0 {name=M9
-L=0.5
-W=1
+L=0.35
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -198,9 +198,9 @@ C {devices/lab_pin.sym} 1320 -220 0 1 {name=l50 sig_type=std_logic lab=READYN}
 C {devices/lab_pin.sym} 1280 -250 0 0 {name=l51 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 1320 -280 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 -250 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -100 0 0 {name=M10
-L=0.5
-W=1
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M10
+L=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -209,7 +209,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l54 sig_type=std_logic lab=READYN}
@@ -218,8 +218,8 @@ C {devices/lab_pin.sym} 1320 -70 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=M11
 L=0.5
-W=1
-nf=1
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -234,8 +234,8 @@ C {devices/lab_pin.sym} 1520 -130 0 1 {name=l58 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l59 sig_type=std_logic lab=READYN}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {inverter, weak pmos: READYN is low once READY passes about 0.5 V; lvt, like m8 and m11,} 1340 -330 0 0 0.2 0.2 {}
-T {so the hold and the clamp act from a VDD of about 0.4 V, before m6 can conduct} 1340 -305 0 0 0.2 0.2 {}
+T {inverter on READY, which the start-up squares up: lvt pull-up, so READYN follows VDD from about 0.4 V} 1340 -330 0 0 0.2 0.2 {}
+T {and m12 and m11 hold the output before m6 can conduct} 1340 -305 0 0 0.2 0.2 {}
 T {clamp: holds VREF at 0 V against the ramp coupled through C1 and M6 until READY} 1540 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 400 0 0 {name=RB
 W=0.35
@@ -256,3 +256,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 550 0 0 {name=CO[5:0] model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 800 520 0 0 {name=l67 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 800 580 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {output load, 6 units of 1.82 pF: an open VREF is no lighter than 10 pF outside} 820 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 -450 0 0 {name=M12
+L=0.35
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 -420 0 1 {name=l70 sig_type=std_logic lab=SOURCE}
+C {devices/lab_pin.sym} 670 -480 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 630 -450 0 0 {name=l72 sig_type=std_logic lab=READYN}
+C {devices/lab_pin.sym} 670 -450 0 1 {name=l73 sig_type=std_logic lab=VDD}
+T {source switch, regular: off at Vsg 0 it leaks far less than the lvt output device, which at 85 C} 690 -530 0 0 0.2 0.2 {}
+T {and a VDD of 0.3 V leaks more than the clamp can sink; 0.6 mV of VREF at 100 uA sourced} 690 -505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 50 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 20 0 0 {name=l74 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 80 0 0 {name=l75 sig_type=std_logic lab=READYN}
+T {0.2 pF to VDD: READYN follows a 1 us ramp while m9 is still below threshold} 1320 110 0 0 0.2 0.2 {}
