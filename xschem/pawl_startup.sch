@@ -168,3 +168,35 @@ T {0.5 pF to VDD, so HOLD also follows a fast ramp} 1500 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1300 0 0 {name=CD model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1270 0 0 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 1500 1330 0 0 {name=l106 lab=HOLD}
+T {supply collapse: STORE follows VDD through MSS and CS with a time constant of about 0.7 us, so a fast fall leaves it above VDD} 2100 720 0 0 0.25 0.25 {}
+T {MDP then drives DUMP from STORE, and MRD pulls READY low while VDD can still drive the buffer's clamp} 2100 750 0 0 0.25 0.25 {}
+T {the comparator, on its 0.1 uA tail, trips too late for a 1 us fall, after which VREF kept 0.45 V at slow_cold; slower falls are its own} 2100 780 0 0 0.25 0.25 {}
+T {at rest STORE equals VDD, so the path draws only leakage} 2100 810 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 950 0 0 {name=MSS W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 920 0 0 {name=l107 lab=VDD}
+C {devices/lab_pin.sym} 2080 950 0 0 {name=l108 lab=VSS}
+C {devices/lab_pin.sym} 2120 980 0 0 {name=l109 lab=STORE}
+C {devices/lab_pin.sym} 2120 950 0 0 {name=l110 lab=STORE}
+T {long and always on, a few MOhm; its n-well is STORE, so no junction empties STORE into a falling VDD} 2100 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1150 0 0 {name=CS model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1120 0 0 {name=l111 lab=STORE}
+C {devices/lab_pin.sym} 2100 1180 0 0 {name=l112 lab=VSS}
+T {0.45 pF: with MSS it sets STORE's lag, and it feeds DUMP} 2100 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 950 0 0 {name=MDP W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 920 0 0 {name=l113 lab=STORE}
+C {devices/lab_pin.sym} 2380 950 0 0 {name=l114 lab=VDD}
+C {devices/lab_pin.sym} 2420 980 0 0 {name=l115 lab=DUMP}
+C {devices/lab_pin.sym} 2420 950 0 0 {name=l116 lab=STORE}
+T {lvt: on once VDD is about 0.5 V under STORE at slow_cold, and not for a step from 1.98 V to 1.62 V at fast_hot} 2400 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1150 0 0 {name=MDN W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1120 0 0 {name=l117 lab=DUMP}
+C {devices/lab_pin.sym} 2380 1150 0 0 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 2420 1180 0 0 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 2420 1150 0 0 {name=l120 lab=VSS}
+T {weak: holds DUMP against MDP's leakage, and loses to MDP in a collapse} 2400 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 950 0 0 {name=MRD W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 920 0 0 {name=l121 lab=READY}
+C {devices/lab_pin.sym} 2680 950 0 0 {name=l122 lab=DUMP}
+C {devices/lab_pin.sym} 2720 980 0 0 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 2720 950 0 0 {name=l124 lab=VSS}
+T {as MRN: outruns MRP, which HOLD below VSS turns fully on in a collapse} 2700 1050 0 0 0.2 0.2 {}
