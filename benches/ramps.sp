@@ -13,15 +13,15 @@ vtrim1 drive1 0 pwl(0 0 {rise} {bit1*vdd} {drop} {bit1*vdd} {drop+edge} {bit1*lo
 vtrim2 drive2 0 pwl(0 0 {rise} {bit2*vdd} {drop} {bit2*vdd} {drop+edge} {bit2*low} {drop+edge+gap} {bit2*low} {back} {bit2*vdd})
 vtrim3 drive3 0 pwl(0 0 {rise} {bit3*vdd} {drop} {bit3*vdd} {drop+edge} {bit3*low} {drop+edge+gap} {bit3*low} {back} {bit3*vdd})
 
+* the trapezoidal rule rings on the buffer's release at 2 us steps (26% over final at slow_cold on the
+* 10 ms ramp), so the bench integrates with gear and a tighter truncation check; the options stand on
+* a dot line because every reset below reloads the deck and drops options set from .control
+.option method=gear trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(vdd) v(supply)
-
-* the trapezoidal rule rings on the buffer's release at the larger steps (0.86% at tt on the 1 ms ramp,
-* against 0.02% at a 50 ns step), so the bench integrates with gear and a tighter truncation check,
-* and bounds the step of the slow ramps
-option method=gear trtol=1
 
 * ramps from zero
 alterparam rise = 1u
@@ -42,11 +42,10 @@ tran 100n 1.15m
 wrdata ramps_ramp_1ms.data v(vref) v(vdd) v(supply)
 destroy all
 
-* a 10 ms ramp at the 10 ns print step would be millions of points; at 2 us steps the buffer's release
-* rang to 18% over final at slow_cold and at 0.2 us to 1.1% at fs_hot, so the step is bounded at 50 ns
+* under gear a 1 us bound on the step gives the overshoot of a 50 ns one within 0.02%
 alterparam rise = 10m
 reset
-tran 1u 10.15m 0 50n
+tran 1u 10.15m 0 1u
 wrdata ramps_ramp_10ms.data v(vref) v(vdd) v(supply)
 destroy all
 
