@@ -6,7 +6,7 @@ CONFIG := signoff/pawl_bridge.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-BENCHES := startup trim drift noise psrr ota_loop buffer_loop buffer_loads supply middle_arm model
+BENCHES := startup ramps trim drift noise psrr ota_loop buffer_loop buffer_loads supply middle_arm model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist layout model deps check test signoff tap-sweep crossings mismatch datasheet clean
@@ -57,13 +57,13 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1
 	test -s $@
 
-# layout pictures in doc/, drawn by KLayout's python; the core's only once its GDS is built
+# layout pictures in doc/, drawn by KLayout's python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: pictures
-pictures: build/gds/pawl_ota_pair.gds
+pictures: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py pawl_ota_pair
-	if [ -f build/gds/pawl_bridge_core.gds ]; then $(KLAYOUT_PYTHON) scripts/layout_png.py pawl_bridge_core; fi
+	$(KLAYOUT_PYTHON) scripts/layout_png.py pawl_bridge_core
 
 clean:
 	rm -rf build
