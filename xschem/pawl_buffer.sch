@@ -147,14 +147,14 @@ C {devices/lab_pin.sym} 670 250 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {sink, 8 bias units, 16 uA: 11.5 uA at slow_cold, so 10 uA sunk leaves 1.6 uA in M6} 690 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 -100 0 0 {name=R1
 W=1.41
-L=95
+L=114
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 480 -130 0 0 {name=l29 sig_type=std_logic lab=FIRST}
 C {devices/lab_pin.sym} 480 -70 0 0 {name=l30 sig_type=std_logic lab=ZERO}
 C {devices/lab_pin.sym} 460 -100 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {22 k, under 1 / gm of the pair, so the loop gain above the zero stays below unity} 500 -140 0 0 0.2 0.2 {}
+T {26.6 k: the larger step of FIRST when the pair turns at the end of a slew lands VREF within 0.7% after the release; 22 k let it run 0.8% over at slow_cold} 500 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 50 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 20 0 0 {name=l32 sig_type=std_logic lab=ZERO}
 C {devices/lab_pin.sym} 480 80 0 0 {name=l33 sig_type=std_logic lab=OUT}
@@ -175,11 +175,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -220 0 1 {name=l46 sig_type=std_logic lab=FIRST}
 C {devices/lab_pin.sym} 920 -280 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 -250 0 0 {name=l48 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 880 -250 0 0 {name=l48 sig_type=std_logic lab=LATE}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l49 sig_type=std_logic lab=VDD}
-T {hold: while READY is low the core is not yet biased, so FIRST is tied to VDD} 940 -330 0 0 0.2 0.2 {}
+T {hold: until LATE rises the core is not yet biased, so FIRST is tied to VDD} 940 -330 0 0 0.2 0.2 {}
 T {and M6 stays off; VREF then rises once, with TAP, when the buffer starts} 940 -305 0 0 0.2 0.2 {}
-T {its off leakage, a few nA at 85 C, is far below the first stage's 3 uA} 940 -280 0 0 0.2 0.2 {}
+T {its off leakage, a few nA at 85 C, is far below the first stage's 4 uA} 940 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -250 0 0 {name=M9
 L=0.35
 W=2
@@ -218,8 +218,8 @@ C {devices/lab_pin.sym} 1320 -70 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=M11
 L=0.5
-W=20
-nf=4
+W=80
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -236,7 +236,8 @@ C {devices/lab_pin.sym} 1520 -70 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=l61 sig_type=std_logic lab=VSS}
 T {inverter on READY, which the start-up squares up: lvt pull-up, so READYN follows VDD from about 0.4 V} 1340 -330 0 0 0.2 0.2 {}
 T {and m12 and m11 hold the output before m6 can conduct} 1340 -305 0 0 0.2 0.2 {}
-T {clamp: holds VREF at 0 V against the ramp coupled through C1 and M6 until READY} 1540 -160 0 0 0.2 0.2 {}
+T {clamp: holds VREF at 0 V against the ramp coupled through C1 and M6 until READY; W 80 empties CO and the 10 pF outside} 1540 -160 0 0 0.2 0.2 {}
+T {in a 1 us collapse before READYN has fallen with VDD, where W 20 left 0.15 V at slow_cold} 1540 -135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 400 0 0 {name=RB
 W=0.35
 L=165
@@ -258,8 +259,8 @@ C {devices/lab_pin.sym} 800 580 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {output load, 6 units of 1.82 pF: an open VREF is no lighter than 10 pF outside} 820 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 650 -450 0 0 {name=M12
 L=0.35
-W=40
-nf=4
+W=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -275,8 +276,50 @@ C {devices/lab_pin.sym} 670 -480 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 630 -450 0 0 {name=l72 sig_type=std_logic lab=READYN}
 C {devices/lab_pin.sym} 670 -450 0 1 {name=l73 sig_type=std_logic lab=VDD}
 T {source switch, regular: off at Vsg 0 it leaks far less than the lvt output device, which at 85 C} 690 -530 0 0 0.2 0.2 {}
-T {and a VDD of 0.3 V leaks more than the clamp can sink; 0.6 mV of VREF at 100 uA sourced} 690 -505 0 0 0.2 0.2 {}
+T {and a VDD of 0.3 V leaks more than the clamp can sink; W 160 costs about 0.2 mV of VREF at 100 uA sourced} 690 -505 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 50 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 20 0 0 {name=l74 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1300 80 0 0 {name=l75 sig_type=std_logic lab=READYN}
 T {0.2 pF to VDD: READYN follows a 1 us ramp while m9 is still below threshold} 1320 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -250 0 0 {name=M13
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -220 0 1 {name=l76 sig_type=std_logic lab=LATE}
+C {devices/lab_pin.sym} 1680 -250 0 0 {name=l77 sig_type=std_logic lab=READYN}
+C {devices/lab_pin.sym} 1720 -280 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 -250 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -100 0 0 {name=M14
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -130 0 1 {name=l80 sig_type=std_logic lab=LATE}
+C {devices/lab_pin.sym} 1680 -100 0 0 {name=l81 sig_type=std_logic lab=READYN}
+C {devices/lab_pin.sym} 1720 -70 0 1 {name=l82 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 -100 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 50 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 20 0 0 {name=l84 sig_type=std_logic lab=LATE}
+C {devices/lab_pin.sym} 1700 80 0 0 {name=l85 sig_type=std_logic lab=VSS}
+T {LATE, M8's gate: READYN inverted by a long pull-up into C3 (1.8 pF), so M8 lets go of FIRST a few us after the clamp and M12} 1740 -330 0 0 0.2 0.2 {}
+T {and the slew into CO starts while M8 still eases it; released with READY, VREF ran 1.7% over at fast_hot} 1740 -305 0 0 0.2 0.2 {}
+T {M14 drops LATE at once when READY falls, and C3 rides out the short rise of READY near 0.66 V on a slow ramp} 1740 -280 0 0 0.2 0.2 {}
