@@ -2,7 +2,7 @@ pawl-bridge datasheet
 =====================
 
 pawl-bridge is a trimmed 1.00 V voltage reference for SKY130, for a 1.62 to 1.98 V supply over -40 to 85 C
-and a 10 pF load. A balanced bridge sets its level and its temperature coefficient apart, a 4-bit code on
+and loads from an open pin to 50 pF. A balanced bridge sets its level and its temperature coefficient apart, a 4-bit code on
 pins trims the level, and a unity-gain buffer drives VREF. ``signoff run signoff/pawl_bridge.toml`` ends
 SIGNOFF PASS, as do the configurations of its two drawn cells (see Sign-off).
 
@@ -40,12 +40,12 @@ The middle_arm bench prints the levels at code 8 (run T, tt, core and pair extra
      - 1.0621 V
    * - B
      - 0.8777 V
-     - 1.0708 V
+     - 1.0709 V
      - 1.2374 V
    * - P
-     - 1.0702 V
-     - 1.0719 V
-     - 1.0690 V
+     - 1.0703 V
+     - 1.0720 V
+     - 1.0691 V
 
 At the other four corners every level lies within 3 mV of these. A falls by 0.25 mV/C and B rises by
 2.9 mV/C, and a weight of 0.079 on B cancels the two, close to the tap's 0.076. Run S gives a box drift
@@ -56,7 +56,7 @@ both the level and the temperature coefficient. A flat output needs a PTAT term 
 which puts the level near 1.2 V, and a level trim made on the ratio moves the slope with it: 1% of 1.2 V
 is 12 mV of PTAT term, about 40 uV/C or 33 ppm/C. In the bridge a 4-bit trim divides P down to VREF. A
 divider of like resistors scales the curve of P without tilting it, so the trim sets the level only. Run
-C gives a box drift of 22.3, 22.4 and 22.5 ppm/C at codes 0, 8 and 15 at tt, and 27.6, 27.8 and 28.0
+C gives a box drift of 22.9, 22.9 and 22.8 ppm/C at codes 0, 8 and 15 at tt, and 27.2, 27.3 and 27.3
 ppm/C at fs_hot. The two settings are not wholly apart, because the slope of A holds I RD and a change of
 RD moves the flat tap with the level. When RD went from 10 to 9 units the tap was chosen again
 (doc/notes.rst, "Middle-arm current of 0.5 uA").
@@ -74,25 +74,25 @@ cold and from B to A when hot. Currents are positive from A towards B (run T, mi
      - tt
      - greatest
    * - RMA at 27 C
-     - 60.8 nA (slow_cold, slow_hot)
-     - 66.4 nA
-     - 78.1 nA (fs_hot)
+     - 60.4 nA (slow_cold, slow_hot)
+     - 65.9 nA
+     - 77.5 nA (fs_hot)
    * - RMB at 27 C
-     - 0.40 nA (fast_hot)
-     - 0.85 nA
-     - 1.29 nA (slow_cold, slow_hot)
+     - 0.47 nA (fast_hot)
+     - 0.92 nA
+     - 1.35 nA (slow_cold, slow_hot)
    * - RMA at -40 C
-     - 197 nA (slow_cold, slow_hot)
-     - 221 nA
-     - 260 nA (fs_hot)
+     - 196 nA (slow_cold, slow_hot)
+     - 220 nA
+     - 259 nA (fs_hot)
    * - RMB at -40 C
      - 136 nA (slow_cold, slow_hot)
      - 153 nA
      - 181 nA (fs_hot)
    * - RMA at 85 C
-     - -76.4 nA (fast_hot)
-     - -63.0 nA
-     - -52.9 nA (slow_cold, slow_hot)
+     - -76.9 nA (fast_hot)
+     - -63.5 nA
+     - -53.3 nA (slow_cold, slow_hot)
    * - RMB at 85 C
      - -148 nA (fast_hot)
      - -126 nA
@@ -105,7 +105,8 @@ level (doc/design_review.rst, R10, and doc/notes.rst).
 **Trim and output.** The string's 16 taps lie between 0.89 and 0.97 of P. The selected tap reaches TAP
 through a tree of transmission gates. 2 pF of MIM on TAP, behind the string's resistance, filters the
 core's noise, and a unity-gain buffer drives VREF. A start-up circuit (pawl_startup) kicks the balancing
-loop on at power-up, and its READY holds VREF low until the core carries about half its current.
+loop on at power-up, and its READY holds VREF at 0 V until the core carries about half its current and
+VDD has passed about 1.50 V (see Start-up and power-up).
 
 Pins
 ----
@@ -129,13 +130,15 @@ Pins
        the middle
    * - VREF
      - output
-     - 1.00 V after trim, for a 10 pF load
+     - 1.00 V after trim; stable from an open pin to 50 pF outside, from 10 uA sunk to 100 uA sourced
 
 Runs
 ----
 
 Every figure in this datasheet names the run that made it. Unless a row says otherwise, pawl_bridge_core
-and pawl_ota_pair are their extracted layouts (capacitance only) and the other cells their schematics.
+and pawl_ota_pair are their extracted layouts (capacitance only) and pawl_mirror, pawl_ota_stages,
+pawl_startup, pawl_trim and pawl_buffer their schematics, with the estimated wire loads of
+spice/pawl_bridge.spice between the blocks. "core and pair extracted" below means exactly this.
 
 .. list-table::
    :header-rows: 1
@@ -145,19 +148,19 @@ and pawl_ota_pair are their extracted layouts (capacitance only) and the other c
      - command
      - netlists
    * - T
-     - ``signoff sim signoff/pawl_bridge.toml drift noise psrr trim startup supply ota_loop buffer_loop
-       middle_arm model trim_search --corner tt,slow_cold,slow_hot,fast_hot,fs_hot -j 4 --out
-       build/datasheet/table``
+     - ``signoff sim signoff/pawl_bridge.toml drift noise psrr trim startup ramps buffer_loads supply
+       ota_loop buffer_loop middle_arm model trim_search --corner tt,slow_cold,slow_hot,fast_hot,fs_hot -j
+       5 --out build/datasheet/table``
      - core and pair extracted. model and trim_search also run the Verilog-A model
    * - U
-     - ``signoff sim signoff/pawl_bridge.toml mismatch --corner tt -j 4 --out build/datasheet/sigma``, the
+     - ``signoff sim signoff/pawl_bridge.toml mismatch --corner tt -j 5 --out build/datasheet/sigma``, the
        30 fixed seeds of the row untrimmed_sigma
      - core and pair extracted
    * - D
-     - ``make datasheet JOBS=4``: scripts/datasheet.py runs ``signoff sim signoff/pawl_bridge.toml BENCH
+     - ``make datasheet JOBS=5``: scripts/datasheet.py runs ``signoff sim signoff/pawl_bridge.toml BENCH
        --corner C -j 1 --out build/datasheet/C/BENCH`` for drift, psrr, model and trim_codes (with ``--at
-       temp=27``) at the five corners, startup at tt and slow_cold, noise_spectrum at tt and fast_hot and
-       trim_search at tt
+       temp=27``) at the five corners, startup at tt and slow_cold, ramps at tt and fast_hot,
+       noise_spectrum at tt and fast_hot and trim_search at tt
      - as T. The script stops if a run used the schematic of the core or the pair
    * - C
      - ``signoff sim signoff/pawl_bridge.toml drift --corner tt,fs_hot --at code=0,8,15 -j 4 --out
@@ -165,11 +168,13 @@ and pawl_ota_pair are their extracted layouts (capacitance only) and the other c
      - core and pair extracted
    * - M
      - ``make mismatch``: the trim bench over 200 fixed seeds at tt, kept in doc/mismatch.csv
-     - core and pair extracted
+     - core and pair extracted, on the circuit before the start-up's supply threshold and the buffer's
+       load stage; not run since
    * - X
      - ``make crossings``: seven benches (drift, noise, psrr, trim, startup, ota_loop, buffer_loop) once
        at 24 crossings of process, supply, temperature and passives, kept in doc/crossings.csv
-     - core and pair extracted
+     - core and pair extracted, on the circuit before the start-up's supply threshold and the buffer's
+       load stage; not run since
    * - S
      - ``make tap-sweep``: drift at tt against the middle-arm tap, RMA from 8 to 12 units, kept in
        doc/tap_sweep.csv
@@ -201,97 +206,109 @@ Least, typical (tt) and greatest value over the five locked corners, with the co
      - limit
      - run
    * - VREF at 27 C, code chosen at 27 C (trim.vout_v)
-     - 0.99941 V (tt)
-     - 0.99941 V
-     - 0.99995 V (fs_hot)
+     - 1.0007 V (tt, fast_hot)
+     - 1.0007 V
+     - 1.0014 V (fs_hot)
      - 0.995 to 1.005 V
      - T, trim. Code 8 at every corner
    * - VREF after power-up at the corner's temperature, code chosen at 27 C (startup.vout_end_v)
-     - 0.99646 V (slow_hot)
-     - 0.99941 V
-     - 0.99941 V (tt)
+     - 0.99776 V (slow_hot)
+     - 1.0007 V
+     - 1.0007 V (tt)
      - 0.99 to 1.01 V, and 0.995 to 1.005 V at tt
      - T, startup
    * - box drift, -40 to 85 C, code 8 (drift.box_ppm_per_c)
      - 20.7 ppm/C (fast_hot)
-     - 22.4 ppm/C
-     - 27.8 ppm/C (fs_hot)
+     - 22.9 ppm/C
+     - 27.3 ppm/C (fs_hot)
      - at most 50 ppm/C, stretch 25
      - T, drift
    * - output noise at 100 kHz (noise.vn_100k_nv)
-     - 99.3 nV/rtHz (slow_cold)
-     - 131.5 nV/rtHz
-     - 168.0 nV/rtHz (fast_hot)
+     - 103.1 nV/rtHz (slow_cold)
+     - 135.7 nV/rtHz
+     - 172.8 nV/rtHz (fast_hot)
      - at most 200 nV/rtHz, stretch 100
      - T, noise
    * - output noise at 10 kHz (noise.vn_10k_nv)
-     - 290.7 nV/rtHz (slow_cold)
-     - 314.3 nV/rtHz
-     - 347.9 nV/rtHz (slow_hot)
+     - 291.3 nV/rtHz (slow_cold)
+     - 315.0 nV/rtHz
+     - 348.9 nV/rtHz (slow_hot)
      -
      - T, noise
    * - PSRR at 10 kHz, 10 pF (psrr.psrr_10k_db)
-     - 43.6 dB (fs_hot)
-     - 46.8 dB
-     - 48.4 dB (fast_hot)
+     - 41.0 dB (slow_cold)
+     - 43.4 dB
+     - 45.5 dB (fast_hot)
      - at least 40 dB
      - T, psrr
    * - DC line regulation, 1.62 to 1.98 V, code 8 (psrr.line_reg_mv_per_v)
-     - 0.73 mV/V (slow_cold)
-     - 1.13 mV/V
-     - 2.59 mV/V (fs_hot)
+     - 0.46 mV/V (slow_cold)
+     - 0.89 mV/V
+     - 2.33 mV/V (fs_hot)
      -
      - T, psrr
    * - supply current during operation (supply.idd_ua)
-     - 36.0 uA (slow_cold)
-     - 51.2 uA
-     - 69.3 uA (fast_hot)
+     - 39.4 uA (slow_cold)
+     - 55.9 uA
+     - 76.2 uA (fast_hot)
      - at most 60 uA at tt only
      - T, supply
-   * - settling to 1% from the start of a 10 us ramp, first start (startup.settle_us)
-     - 16.9 us (fast_hot)
-     - 21.1 us
-     - 26.3 us (slow_hot)
-     - at most 30 us
-     - T, startup
-   * - settling, second ramp after a 10 us dropout (startup.settle_us)
-     - 16.4 us (fast_hot)
-     - 20.3 us
-     - 25.2 us (slow_hot)
+   * - settling to 1% from the start of a 10 us ramp, first start and after a 10 us dropout (startup.settle_us)
+     - 16.0 us (fast_hot)
+     - 20.1 and 20.7 us
+     - 27.3 us (slow_cold)
      - at most 30 us
      - T, startup
    * - overshoot of VREF over its final value, both starts (startup.overshoot_pct)
      - 0%
      - 0%
-     - 0%
+     - 0.07% (slow_cold)
      -
      - T, startup
-   * - pulse of VREF during the ramp, first start (startup.vout_fall_v)
-     - 0.044 V (slow_cold)
-     - 0.134 V
-     - 0.298 V (fs_hot)
-     -
+   * - VREF while VDD is under 0.8 V, both starts (startup.low_vdd_v)
+     - 3.8 mV (slow_hot)
+     - 4.1 mV
+     - 14.9 mV (fs_hot)
+     - at most 0.1 V (own row)
      - T, startup
-   * - pulse of VREF during the ramp after the dropout (startup.vout_fall_v)
-     - 0.289 V (fast_hot)
-     - 0.350 V
-     - 0.391 V (slow_cold)
+   * - overshoot of VREF over its final value, worst of the ramps and dropouts (ramps.overshoot_pct)
+     - 0.02% (fs_hot)
+     - 0.27%
+     - 0.58% (slow_cold)
+     - at most 1% (own row)
+     - T, ramps
+   * - settling to 1% after a ramp or a dropout, worst case (ramps.settle_us)
+     - 11.0 us (fast_hot)
+     - 14.1 us
+     - 20.0 us (slow_cold)
+     - at most 30 us (own row)
+     - T, ramps
+   * - VREF while VDD is under 0.8 V on the ramps (ramps.low_vdd_v)
+     - 4.8 mV (slow_hot)
+     - 5.1 mV
+     - 14.7 mV (fs_hot)
+     - at most 0.1 V (own row)
+     - T, ramps
+   * - VDD at which READY rises, and falls, 1 ms ramps (ramps.vdd_on_v, vdd_off_v)
+     - 1.496 and 1.432 V (fast_hot)
+     - 1.506 and 1.440 V
+     - 1.513 and 1.440 V (slow_cold, tt)
      -
-     - T, startup
+     - T, ramps
    * - balancing loop phase margin (ota_loop.pm_deg)
-     - 70.2 deg (fs_hot)
-     - 75.5 deg
-     - 79.0 deg (slow_hot)
+     - 70.4 deg (fs_hot)
+     - 75.7 deg
+     - 79.4 deg (slow_hot)
      - at least 50 deg
      - T, ota_loop
    * - balancing loop crossover (ota_loop.ugf_hz)
-     - 108 kHz (slow_cold)
+     - 106 kHz (slow_cold)
      - 141 kHz
-     - 173 kHz (fast_hot)
+     - 174 kHz (fast_hot)
      -
      - T, ota_loop
    * - balancing loop gain at 10 Hz (ota_loop.dc_gain_db)
-     - 46.8 dB (fs_hot)
+     - 46.7 dB (fs_hot)
      - 53.3 dB
      - 55.0 dB (slow_cold)
      -
@@ -309,50 +326,98 @@ Least, typical (tt) and greatest value over the five locked corners, with the co
      -
      - T, ota_loop
    * - buffer phase margin, 10 pF (buffer_loop.pm_deg)
-     - 61.7 deg (fast_hot)
-     - 65.3 deg
-     - 71.9 deg (slow_cold)
+     - 65.0 deg (fs_hot)
+     - 70.7 deg
+     - 76.0 deg (slow_cold)
      - at least 50 deg
      - T, buffer_loop
    * - buffer crossover, 10 pF (buffer_loop.ugf_hz)
-     - 4.59 MHz (slow_cold)
-     - 5.66 MHz
-     - 6.35 MHz (fast_hot)
+     - 2.25 MHz (slow_cold)
+     - 2.96 MHz
+     - 3.63 MHz (fast_hot)
      -
      - T, buffer_loop
+   * - least buffer margin, open pin, 10 pF and 50 pF, 10 uA sunk to 100 uA sourced (buffer_loads.pm_min_deg)
+     - 49.9 deg (fast_hot)
+     - 53.8 deg
+     - 58.3 deg (slow_cold)
+     - at least 45 deg (own row)
+     - T, buffer_loads
+   * - least buffer margin at 10 pF (buffer_loads.pm_10p_min_deg)
+     - 63.3 deg (fast_hot)
+     - 66.8 deg
+     - 70.2 deg (slow_hot)
+     - at least 50 deg (own row)
+     - T, buffer_loads
+   * - change of VREF from 10 uA sunk to 100 uA sourced (buffer_loads.dv_load_mv)
+     - 3.53 mV (tt)
+     - 3.53 mV
+     - 4.79 mV (fs_hot)
+     - at most 5 mV (own row)
+     - T, buffer_loads
+   * - least buffer margin with 100 pF and with 1 nF (buffer_loads.pm_100p_min_deg, pm_1n_min_deg)
+     - 44.9 and 29.7 deg (fast_hot)
+     - 48.1 and 31.6 deg
+     - 51.6 and 34.3 deg (slow_cold)
+     -
+     - T, buffer_loads
+   * - dip of VREF at a 0 to 50 uA step, 10 pF (buffer_loads.step_dip_mv)
+     - 49.7 mV (fast_hot)
+     - 57.6 mV
+     - 65.7 mV (slow_cold)
+     -
+     - T, buffer_loads
+   * - recovery of VREF to 1 mV after that step (buffer_loads.step_recover_us)
+     - 1.10 us (fast_hot)
+     - 1.33 us
+     - 1.68 us (slow_hot)
+     -
+     - T, buffer_loads
+   * - largest current that VREF sinks (buffer_loads.sink_max_ua)
+     - 11.5 uA (slow_cold)
+     - 16.0 uA
+     - 20.5 uA (fast_hot)
+     -
+     - T, buffer_loads
    * - trim step, mean of 15 (trim_codes.step_mv)
-     - 5.865 mV (fast_hot)
-     - 5.865 mV
-     - 5.869 mV (fs_hot)
+     - 5.816 mV (tt, fast_hot)
+     - 5.816 mV
+     - 5.819 mV (fs_hot)
      -
      - D, trim_codes
    * - VREF at code 0 and code 15, 27 C (trim_codes.vref_code0_v, vref_code15_v)
-     - 0.9525 and 1.0405 V (tt)
-     - 0.9525 and 1.0405 V
-     - 0.9530 and 1.0410 V (fs_hot)
+     - 0.9542 and 1.0415 V (tt)
+     - 0.9542 and 1.0415 V
+     - 0.9548 and 1.0421 V (fs_hot)
      -
      - D, trim_codes
-   * - resistance of the selected tree path, code 8 (trim.path_kohm)
-     - 47.5 kOhm (fast_hot)
-     - 87.1 kOhm
-     - 107.3 kOhm (slow_cold, slow_hot)
+   * - resistance of the selected tree path, code chosen at 27 C, at the corner's temperature (trim.path_kohm)
+     - 43.2 kOhm (fast_hot)
+     - 87.0 kOhm
+     - 110.0 kOhm (slow_hot)
+     - at most 150 kOhm (own row)
+     - T, trim
+   * - TAP's pole, string and tree at the chosen code, at the corner's temperature (trim.tap_pole_khz)
+     - 41.2 kHz (slow_hot)
+     - 53.8 kHz
+     - 70.5 kHz (fast_hot)
      -
      - T, trim
    * - model against transistors, -40 to 85 C (model.error_mv)
-     - 0.68 mV (tt)
-     - 0.68 mV
-     - 0.90 mV (fs_hot)
+     - 0.69 mV (tt)
+     - 0.69 mV
+     - 1.01 mV (fs_hot)
      - at most 2 mV
-     - T, model (model against the extracted core and pair)
+     - T, model (model against the transistors, core and pair extracted)
    * - largest deviation from 1.00 V after trim, 200 model samples (trim_search.worst_after_trim_pct)
-     - 0.291% (fast_hot)
-     - 0.293%
-     - 0.294% (slow_cold, slow_hot)
+     - 0.289% (slow_cold, slow_hot)
+     - 0.292%
+     - 0.293% (fast_hot)
      - reported only
      - T, trim_search (model)
    * - mismatch sigma of VREF before trim, 30 seeds at tt (mismatch.vout_v)
      -
-     - 0.65%
+     - 0.56%
      -
      - at most 1.5%
      - U
@@ -361,11 +426,11 @@ Least, typical (tt) and greatest value over the five locked corners, with the co
      - 0.63% and 0.17%
      -
      -
-     - M
+     - M, the earlier circuit
 
-The overshoot is under 1e-7 % at every corner. The supply current row holds at tt only, and fast_hot and
-fs_hot draw 69.3 and 68.5 uA. Run T names every corner, so it also judges that row at the other four
-and reports it missed there. The sign-off run does not.
+The supply current row holds at tt only, and fast_hot and fs_hot draw 76.2 and 75.7 uA. Run T names
+every corner, so it also judges that row at the other four and reports it missed there. The sign-off run
+does not. Rows marked "own row" are the project's, in signoff/pawl_bridge.toml, at every locked corner.
 
 Sign-off
 --------
@@ -378,7 +443,8 @@ Sign-off
      - what it judges
      - verdict
    * - signoff/pawl_bridge.toml
-     - the lock, the twelve rows of the specification at their corners with the core and pair
+     - the lock, the twelve rows of the specification at their corners and the project's own eight
+       (ramps, start-up at low supply, buffer loads, trim path) at the five corners, core and pair
        extracted, and two planted faults
      - SIGNOFF PASS
    * - signoff/pawl_bridge_core.toml
@@ -425,117 +491,198 @@ The psrr bench applies 1 V of ac on the supply and reads VREF with 10 pF on it. 
      - 1 MHz
      - least, and where
    * - tt
-     - 59.8 dB
-     - 59.0 dB
-     - 46.8 dB
-     - 31.7 dB
-     - 15.4 dB
-     - 9.7 dB at 5.6 MHz
+     - 62.1 dB
+     - 59.7 dB
+     - 43.4 dB
+     - 26.2 dB
+     - 15.0 dB
+     - 9.8 dB at 3.5 MHz
    * - slow_cold
-     - 59.0 dB
-     - 58.0 dB
-     - 44.8 dB
-     - 30.4 dB
-     - 13.4 dB
-     - 9.6 dB at 4.0 MHz
+     - 61.8 dB
+     - 58.4 dB
+     - 41.0 dB
+     - 24.3 dB
+     - 13.2 dB
+     - 9.8 dB at 2.8 MHz
    * - slow_hot
-     - 47.7 dB
-     - 47.6 dB
-     - 44.0 dB
-     - 31.5 dB
-     - 14.5 dB
-     - 9.9 dB at 5.6 MHz
+     - 48.2 dB
+     - 48.1 dB
+     - 41.4 dB
+     - 25.4 dB
+     - 14.0 dB
+     - 10.0 dB at 3.2 MHz
    * - fast_hot
-     - 59.0 dB
-     - 58.6 dB
-     - 48.4 dB
-     - 32.4 dB
-     - 17.1 dB
-     - 9.5 dB at 6.3 MHz
+     - 61.1 dB
+     - 59.8 dB
+     - 45.5 dB
+     - 27.8 dB
+     - 16.5 dB
+     - 9.5 dB at 4.5 MHz
    * - fs_hot
-     - 44.6 dB
-     - 44.6 dB
-     - 43.6 dB
-     - 33.3 dB
-     - 17.0 dB
-     - 9.6 dB at 5.6 MHz
+     - 45.1 dB
+     - 45.0 dB
+     - 43.1 dB
+     - 28.9 dB
+     - 16.7 dB
+     - 9.7 dB at 4.5 MHz
 
 At the hot corners on 1.62 V (slow_hot, fs_hot) the arm sources sit near triode and the rejection is
-flat near 44 to 48 dB up to 10 kHz. Elsewhere it starts near 59 dB and falls from about 2 kHz. It is
-least, about 10 dB, at 4 to 6 MHz, where the buffer crosses over with 10 pF (4.6 to 6.3 MHz), and rises
-again above.
+flat near 45 to 48 dB up to a few kHz. Elsewhere it starts near 62 dB and falls from about 2 kHz. It is
+least, about 10 dB, at 2.8 to 4.5 MHz, where the buffer crosses over with 10 pF (2.25 to 3.63 MHz), and
+rises again above. The MIM on VREF and the buffer's narrower bandwidth cost about 3 dB at 10 kHz against
+the buffer before its load stage.
 
 The DC line regulation (psrr.line_reg_mv_per_v, run T) is the change of VREF from 1.62 to 1.98 V at
-code 8 over 0.36 V: 0.73 mV/V at slow_cold, 1.13 at tt, 1.86 at slow_hot, 2.27 at fast_hot and 2.59 at
-fs_hot. Over the 24 crossings (run X) it is 0.69 to 2.46 mV/V.
+code 8 over 0.36 V: 0.46 mV/V at slow_cold, 0.89 at tt, 1.64 at slow_hot, 2.01 at fast_hot and 2.33 at
+fs_hot.
 
 Start-up and power-up
 ---------------------
 
+READY, in pawl_startup, is asserted once two conditions hold: the start-up's copy of the core current
+exceeds its reference (about half the core's current), and a comparator of a divided VDD against P has
+seen VDD pass its upper trip point, 1.496 to 1.513 V over the five corners. It falls again at 1.432 to
+1.440 V. A delay of a few microseconds, 0.1 uA from NBIAS discharging a 15 x 15 um MIM (CD), covers P's own
+rise, and two inverters square READY up before it drives the holds. While READY is low the start-up kicks
+NGATE up and holds the OTA's D2 low. In pawl_buffer a regular PMOS switch (M12) in the source of the lvt
+output device is open, the clamp M11 holds VREF at 0 V, and M8 ties FIRST to VDD. When READY rises M11 and
+M12 let go at once and M8 a few microseconds later (its gate, LATE, charges through a long pull-up into
+1.8 pF), so VREF rises with TAP from below. A store that lags VDD by about 0.7 us pulls READY low at once
+when the supply collapses, so the clamp empties VREF while VDD can still drive it.
+
 The startup bench ramps the supply and the code pins from 0 to VDD in 10 us, drops them to 0 V at 100 us
 in 1 us, holds them there for 10 us, and ramps them again at 111 us. The code is chosen at 27 C, and the
 run is at the corner's temperature. Settling is measured to 1% of the final value from the start of each
-ramp, and the final value is VREF at 100 us and at 220 us.
-
-Early in each ramp VREF rises in a pulse and falls back to near 0 V before the start-up's hold on VREF
-acts (M8 to M11 in pawl_buffer, lvt, which act from a VDD of about 0.8 V). VREF stays above half the
-pulse's height while VDD passes about 0.3 to 0.8 V, and peaks at VDD 0.50 to 0.68 V. The pulse is largest
-after the dropout, 0.39 V at slow_cold, and 0.51 V over the crossings (fs, -40 C, res high, run X). After
-the pulse VREF stays near 0 V until the core is biased, and then rises once with no overshoot. The
-overshoot figure compares VREF's highest value with its final value, and the pulse stays below the final
-value, so only vout_fall_v (the largest drop of VREF below its highest value so far in each window) shows
-it. A load that must not see VREF before it settles should wait for the settling time. From run T, the VDD
-at the peak from its startup.data:
+ramp, and the final value is VREF at 100 us and at 220 us. From run T:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - settling, first start
-     - settling after the dropout
+     - settling, both starts
      - VREF after power-up
-     - pulse, first start (vout_fall_v)
-     - pulse after the dropout (vout_fall_v)
-     - VDD at the pulse's peak
+     - VREF while VDD is under 0.8 V
+     - overshoot
    * - tt
-     - 21.1 us
-     - 20.3 us
-     - 0.99941 V
-     - 0.134 V
-     - 0.350 V
-     - 0.57 V
+     - 20.1 and 20.7 us
+     - 1.0007 V
+     - 4.1 mV
+     - 0%
    * - slow_cold
-     - 26.0 us
-     - 23.9 us
-     - 0.99795 V
-     - 0.044 V
-     - 0.391 V
-     - 0.67 to 0.68 V
+     - 27.2 and 27.3 us
+     - 0.9994 V
+     - 4.7 mV
+     - 0.07%
    * - slow_hot
-     - 26.3 us
-     - 25.2 us
-     - 0.99646 V
-     - 0.158 V
-     - 0.325 V
-     - 0.56 V
+     - 24.8 and 25.7 us
+     - 0.99776 V
+     - 3.8 mV
+     - 0%
    * - fast_hot
-     - 16.9 us
-     - 16.4 us
-     - 0.99690 V
-     - 0.234 V
-     - 0.289 V
-     - 0.50 V
+     - 16.0 and 16.5 us
+     - 0.9982 V
+     - 6.4 mV
+     - 0%
    * - fs_hot
-     - 18.3 us
-     - 17.8 us
-     - 0.99658 V
-     - 0.298 V
-     - 0.310 V
-     - 0.55 to 0.57 V
+     - 17.7 and 18.2 us
+     - 0.99806 V
+     - 14.9 mV
+     - 0%
 
-During the dropout VREF falls to 2 to 64 mV (64 mV at slow_cold) before the second ramp. The released
-kick leaks at most 47 fA into NGATE (startup.kick_leak_na, fs_hot). Over the crossings (run X) settling
-is 15.6 to 26.2 us, VREF after power-up 0.9946 to 0.9990 V and the pulse 0.018 to 0.515 V.
+The ramps bench (run T, and datasheet_ramps.png) drives VDD through the same 2 Ohm source from 0 V to the
+corner's supply in 1 us, 100 us, 1 ms and 10 ms, and from the settled supply drops it for 10 us to 1.2 V
+and to 0.9 V, with 10 pF on VREF and code 8. Settling counts from the start of the 1 us ramp, from VDD
+passing 1.62 V on the slower ramps, and from the supply's return after a dropout. Both dropouts go
+below READY's lower trip point, so the reference restarts. Worst over the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply event
+     - overshoot
+     - settled to 1%
+   * - ramp in 1 us
+     - 0.09% (slow_cold)
+     - 20.0 us (slow_cold)
+   * - ramp in 100 us
+     - 0.58% (slow_cold)
+     - 8.7 us (slow_cold)
+   * - ramp in 1 ms
+     - 0.51% (slow_cold)
+     - within 1% when VDD passes 1.62 V
+   * - ramp in 10 ms
+     - 0.34% (slow_cold)
+     - within 1% when VDD passes 1.62 V
+   * - dropout to 1.2 V
+     - 0.14% (tt)
+     - 15.5 us (slow_cold)
+   * - dropout to 0.9 V
+     - 0%
+     - 14.8 us (slow_cold)
+
+VREF stays under 15 mV while VDD is under 0.8 V on every ramp (ramps.low_vdd_v, 14.7 mV at fs_hot). The
+released kick leaks at most 46 fA into NGATE (startup.kick_leak_na, fs_hot). The 10 ms ramp runs with its
+own maximum step of 1 us; on that ramp a 50 ns step gave the overshoot within 0.02% of it (doc/notes.rst).
+
+Loads
+-----
+
+The buffer_loads bench breaks the buffer's loop at its feedback, as buffer_loop does, and reads the
+margin with only the wiring, with 10 pF and with 50 pF on VREF, each with 10 uA sunk, no load and 100 uA
+sourced (nine cases), and with 100 pF and 1 nF as figures without a row. Its DC sweep of the same
+currents gives the load regulation, and a 0 to 50 uA step with 10 pF gives the dip and the recovery to
+1 mV. The buffer holds 10.9 pF of MIM on VREF, so an open pin is never lighter than about 11 pF. From run
+T, least over the load currents:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - open pin
+     - 10 pF
+     - 50 pF
+     - 100 pF
+     - 1 nF
+     - 10 uA sunk to 100 uA sourced
+   * - tt
+     - 69.3 deg
+     - 66.8 deg
+     - 53.8 deg
+     - 48.1 deg
+     - 31.6 deg
+     - 3.53 mV
+   * - slow_cold
+     - 78.7 deg
+     - 69.1 deg
+     - 58.3 deg
+     - 51.6 deg
+     - 34.3 deg
+     - 4.50 mV
+   * - slow_hot
+     - 64.4 deg
+     - 70.2 deg
+     - 56.3 deg
+     - 50.6 deg
+     - 33.7 deg
+     - 3.84 mV
+   * - fast_hot
+     - 67.2 deg
+     - 63.3 deg
+     - 49.9 deg
+     - 44.9 deg
+     - 29.7 deg
+     - 3.74 mV
+   * - fs_hot
+     - 70.2 deg
+     - 63.9 deg
+     - 50.2 deg
+     - 45.6 deg
+     - 29.8 deg
+     - 4.79 mV
+
+The sink is 16 uA at tt and 11.5 uA at slow_cold, where 1.59 uA is left in the output device with 10 uA
+sunk. A 0 to 50 uA step with 10 pF dips VREF by 49.7 to 65.7 mV, and VREF is back within 1 mV after 1.10
+to 1.68 us.
 
 Trim
 ----
@@ -543,13 +690,13 @@ Trim
 The code on TRIM3 to TRIM0 selects one of 16 taps of the string. At 27 C (run D, trim_codes at the
 five corners, ``--at temp=27``):
 
-- step: 5.865 mV a code at tt, the mean of 15. Each single step lies within 5.861 to 5.870 mV at every
+- step: 5.816 mV a code at tt, the mean of 15. Each single step lies within 5.812 to 5.821 mV at every
   corner.
-- range: 0.9525 V at code 0 to 1.0405 V at code 15 at tt, and 0.9530 to 1.0410 V at fs_hot, that is
-  -47 mV to +41 mV about code 8.
-- VREF at code 8 is 0.99941 to 0.99995 V, so the trim bench chooses code 8 at every corner (run T)
-  and every crossing (run X).
-- a code corrects an untrimmed VREF at code 8 from about 0.956 to 1.050 V to within half a step, 2.9 mV.
+- range: 0.9542 V at code 0 to 1.0415 V at code 15 at tt, and 0.9548 to 1.0421 V at fs_hot, that is
+  -46 mV to +41 mV about code 8.
+- VREF at code 8 is 1.0007 to 1.0014 V, so the trim bench chooses code 8 at every corner (run T), as
+  it did at every crossing of the earlier circuit (run X).
+- a code corrects an untrimmed VREF at code 8 from about 0.958 to 1.052 V to within half a step, 2.9 mV.
 - the drift does not depend on the code (run C, see Design).
 
 Model
@@ -614,57 +761,57 @@ temperature. From run T:
      - vos0 (mV)
      - buffer_vos0 (mV)
    * - tt
-     - 0.68 mV
-     - 131.5 nV/rtHz
-     - 153.4 nV/rtHz
+     - 0.69 mV
+     - 135.7 nV/rtHz
+     - 154.7 nV/rtHz
      - 1.110
      - 5.59
      - 1.013
      - 0.225
-     - 0.064
+     - 0.671
    * - slow_cold
-     - 0.72 mV
-     - 99.3 nV/rtHz
-     - 124.6 nV/rtHz
+     - 0.71 mV
+     - 103.1 nV/rtHz
+     - 126.1 nV/rtHz
      - 1.111
      - 5.58
      - 1.013
-     - 0.204
-     - -0.038
+     - 0.205
+     - 0.615
    * - slow_hot
-     - 0.72 mV
-     - 124.5 nV/rtHz
-     - 158.3 nV/rtHz
+     - 0.71 mV
+     - 129.1 nV/rtHz
+     - 160.5 nV/rtHz
      - 1.111
      - 5.58
      - 1.013
-     - 0.204
-     - -0.038
+     - 0.205
+     - 0.615
    * - fast_hot
-     - 0.83 mV
-     - 168.0 nV/rtHz
-     - 182.7 nV/rtHz
+     - 0.82 mV
+     - 172.8 nV/rtHz
+     - 184.0 nV/rtHz
      - 1.110
      - 5.59
      - 1.014
-     - 0.251
-     - 0.162
+     - 0.250
+     - 0.737
    * - fs_hot
-     - 0.90 mV
-     - 164.0 nV/rtHz
-     - 185.9 nV/rtHz
+     - 1.01 mV
+     - 168.5 nV/rtHz
+     - 187.5 nV/rtHz
      - 1.112
      - 5.56
      - 1.013
      - 0.296
-     - 0.051
+     - 0.711
 
-The model reads 0.3 to 0.8 mV high at -40 C, 0.5 to 0.9 mV low at 85 C and within 0.4 mV at 27 C, so its
+The model reads 0.3 to 0.8 mV high at -40 C, 0.6 to 1.0 mV low at 85 C and within 0.4 mV at 27 C, so its
 VREF falls more from -40 to 85 C than the transistors' does (datasheet_drift.png). The block runs set
 their own temperature, so slow_cold and slow_hot share one card and differ only in noise.
 
-The model's spot noise is 9 to 27% above the transistors'. Its balancing loop is ideal, so the OTA's
-noise reaches VREF without the roll-off that the real loop, crossing over at 108 to 173 kHz
+The model's spot noise is 6 to 24% above the transistors'. Its balancing loop is ideal, so the OTA's
+noise reaches VREF without the roll-off that the real loop, crossing over at 106 to 174 kHz
 (ota_loop.ugf_hz), gives it near 100 kHz.
 
 Trim search
@@ -672,7 +819,7 @@ Trim search
 
 The trim_search bench (pawl/trim_search.py) draws the spread of each model parameter from 16 mismatch
 draws of the same blocks at the corner: four pnp units, eight core units, the balancing loop and the
-buffer. In those draws at tt the loop's offset has a sigma of 0.79 mV and the buffer's 3.7 mV. It then
+buffer. In those draws at tt the loop's offset has a sigma of 0.75 mV and the buffer's 2.86 mV. It then
 evaluates 200 fixed-seed model samples at every code at 27 C and chooses for each the code nearest 1.00 V.
 Beside the transistors:
 
@@ -681,38 +828,41 @@ Beside the transistors:
 
    * - VREF
      - model, 200 samples (run T, trim_search at tt)
-     - transistors, 200 seeds (run M, doc/mismatch.csv)
+     - transistors, 200 seeds (run M, doc/mismatch.csv, earlier circuit)
    * - mean before trim, code 8
-     - 1.0006 V
+     - 1.0017 V
      - 1.0006 V
    * - sigma before trim
-     - 0.67%
+     - 0.55%
      - 0.63%
    * - least and greatest before trim
-     - 0.9839 to 1.0174 V
+     - 0.9892 to 1.0161 V
      - 0.9820 to 1.0172 V
    * - codes chosen at 27 C
-     - 5 to 11
+     - 5 to 10
      - 5 to 11
    * - sigma after trim
      - 0.167%
      - 0.173%
    * - least and greatest after trim
-     - 0.9971 to 1.0028 V
+     - 0.9971 to 1.0029 V
      - 0.9971 to 1.0030 V
    * - largest deviation from 1.00 V after trim
-     - 0.293%
+     - 0.292%
      - 0.296%
 
 The largest deviation after trim is half a step, so the trim's resolution sets it. At the other corners
-(run T) the model gives a sigma of 0.64 to 0.69% before trim and 0.165 to 0.173% after, and a largest
-deviation of 0.291 to 0.294%. All 200 transistor runs of run M are good, and their chosen codes are 5
-(1 sample), 6 (21), 7 (44), 8 (79), 9 (38), 10 (16) and 11 (1).
+(run T) the model gives a sigma of 0.53 to 0.57% before trim and 0.167 to 0.169% after, and a largest
+deviation of 0.289 to 0.293%. Run M was made on the circuit before the start-up's supply threshold and
+the buffer's load stage and has not been run since. All 200 of its transistor runs are good, and their
+chosen codes are 5 (1 sample), 6 (21), 7 (44), 8 (79), 9 (38), 10 (16) and 11 (1). On the present
+circuit the 30 seeds of run U give a sigma of 0.56% before trim.
 
 Crossings
 ---------
 
-doc/crossings.csv (run X) holds seven benches once at 24 crossings of process (tt, ss, ff, sf, fs),
+doc/crossings.csv (run X, on the circuit before the start-up's supply threshold and the buffer's load
+stage, not run since) holds seven benches once at 24 crossings of process (tt, ss, ff, sf, fs),
 supply (1.62, 1.98 V), temperature (-40, 85 C) and passives (high with a fast nfet, low with a slow one,
 both at tt): 168 runs and 624 figures, 192 of them under a row and all met, none failed. Drift and trim
 set their own temperature, so both temperatures of a crossing give the same figure. Worst values:
@@ -770,7 +920,7 @@ Figures
 .. figure:: datasheet_noise.png
 
    Output noise spectrum, 1 kHz to 1 MHz, code 8, at tt and fast_hot. Run D: signoff sim noise_spectrum
-   --corner tt and fast_hot, extracted core and pair. Its 100 kHz figures, 131.5 and 168.0 nV/rtHz,
+   --corner tt and fast_hot, extracted core and pair. Its 100 kHz figures, 135.7 and 172.8 nV/rtHz,
    are those of the noise bench.
 
 .. figure:: datasheet_psrr.png
@@ -781,8 +931,14 @@ Figures
 .. figure:: datasheet_startup.png
 
    VREF and VDD at power-up, after a 10 us dropout and at the second ramp, code chosen at 27 C, at tt
-   and slow_cold. Run D: signoff sim startup --corner tt and slow_cold, extracted core and pair. The
-   pulse of VREF early in each ramp is visible, largest after the dropout at slow_cold (0.39 V).
+   and slow_cold. Run D: signoff sim startup --corner tt and slow_cold, extracted core and pair. VREF
+   stays near 0 V until READY and then rises once with TAP.
+
+.. figure:: datasheet_ramps.png
+
+   VREF against VDD on supply ramps from 0 V in 1 us, 100 us, 1 ms and 10 ms, 10 pF, code 8, at tt and
+   fast_hot. Run D: signoff sim ramps --corner tt and fast_hot, extracted core and pair. VREF stays at 0
+   V until VDD passes READY's trip point near 1.50 V; on the 1 us ramp it rises after VDD has arrived.
 
 .. figure:: datasheet_trim.png
 
@@ -792,16 +948,17 @@ Figures
 .. figure:: datasheet_mismatch.png
 
    VREF before trim (code 8) and after trim (code chosen at 27 C). Bars: run M, doc/mismatch.csv, 200
-   seeds at tt, extracted core and pair. Outline: run D, signoff sim trim_search --corner tt, 200
+   seeds at tt, extracted core and pair, on the circuit before the start-up's supply threshold and the
+   buffer's load stage. Outline: run D, signoff sim trim_search --corner tt, 200
    samples of the model.
 
 .. figure:: pawl_bridge_core.png
 
-   Layout of pawl_bridge_core, 30508 um2 (run L, drawn layout). Picture from ``make pictures``.
+   Layout of pawl_bridge_core, 30618 um2 (run L, drawn layout). Picture from ``make pictures``.
 
 .. figure:: pawl_ota_pair.png
 
-   Layout of pawl_ota_pair, 1567 um2 (run L, drawn layout). Picture from ``make pictures``.
+   Layout of pawl_ota_pair, 1665.5 um2 (run L, drawn layout). Picture from ``make pictures``.
 
 Logic
 -----
@@ -812,8 +969,8 @@ reset test and no OpenROAD flow.
 Pending
 -------
 
-Every row of the specification is met in runs T and U as in the sign-off run, and every row that run X
-judges is met at the 24 crossings. What is not met:
+Every row of the specification and every row of the project's own is met in runs T and U as in the
+sign-off run. What is not met:
 
 .. list-table::
    :header-rows: 1
@@ -824,18 +981,20 @@ judges is met at the 24 crossings. What is not met:
      - result
    * - PSRR at 10 kHz, aim of the design review (R12)
      - at least 44 dB
-     - missed at fs_hot (43.6 dB) and slow_hot (43.97 dB), run T, and at three crossings on 1.62 V, 85 C
-       and res high (43.1 to 43.8 dB), run X
+     - missed at slow_cold (41.0 dB), slow_hot (41.4 dB) and fs_hot (43.1 dB), run T
    * - settling, aim of the design review (R12)
      - at most 25 us
-     - missed at slow_cold (26.0 us) and slow_hot (26.3 us), run T, and at six crossings on 1.62 V and
-       res high (25.2 to 26.2 us), run X
+     - missed at slow_cold (27.3 us) and slow_hot (25.7 us), run T
    * - drift_stretch
      - at most 25 ppm/C
-     - best 20.7 ppm/C at fast_hot and 22.4 at tt, missed at slow_cold and slow_hot (25.0) and fs_hot
-       (27.8), run T
+     - best 20.7 ppm/C at fast_hot and 22.9 at tt, missed at slow_cold and slow_hot (25.7) and fs_hot
+       (27.3), run T
    * - noise_stretch
      - at most 100 nV/rtHz
-     - best 99.3 nV/rtHz at slow_cold, the only corner that meets it, and 168.0 at fast_hot, run T
+     - best 103.1 nV/rtHz at slow_cold, missed at every corner, run T
+
+signoff/pending also lists the parts of the second phase that are not built yet: the chopped OTA and its
+clock logic, power-down, the model built from block runs alone, and the layouts of the other leaves and
+of the whole macro.
 
 The attempts on PSRR and settling are recorded in doc/notes.rst.

@@ -36,8 +36,9 @@ result is in the README's tables.
      - Noise at 100 kHz. R1's thermal noise and the shot noise of Q1 and Q2 reach VREF with the same gain
        of 5.4 as the OTA. The total is about 192 nV/rtHz at tt and above 200 at 85 C with res high.
      - likely, hot corners
-     - A 2 pF MIM capacitor on TAP, behind the 1.1 MOhm that the trim string presents, puts a pole near
-       35 kHz; the OTA tail is 8 uA with long NMOS loads.
+     - A 2 pF MIM capacitor on TAP, behind the trim string and tree, puts a pole at 41.2 to 70.5 kHz
+       over the five corners (trim bench, core and pair extracted, capacitance only, other leaves
+       schematic); the OTA tail is 8 uA with long NMOS loads.
      - noise at every corner and crossing, core and pair extracted; startup shows that the filter still
        settles in time
    * - R4
@@ -99,8 +100,8 @@ result is in the README's tables.
        to VDD (M8) and holds VREF at 0 V through an inverter and an NMOS (M11). While READY is low, KICK
        also holds the OTA's D2 low, so the kick lifts NGATE at once. The four devices of the hold and the
        clamp are lvt, so they act from a VDD of about 0.8 V. Below that VREF can pulse to 0.04 to 0.39 V
-       (0.51 V over the crossings) and falls back to 0 V; it then rises once, with no overshoot at any
-       corner or crossing.
+       (0.51 V over the crossings) and falls back to 0 V; on the startup bench's 10 us ramp it then rises
+       once, with no overshoot at any corner or crossing. Slower ramps overshot (R13).
      - startup prints vout_peak_v, overshoot_pct and vout_fall_v, first start and after the dropout, at
        every corner; make crossings
    * - R12
@@ -108,8 +109,203 @@ result is in the README's tables.
        regulation about 5 mV/V.
      - risk, extracted rows
      - Tree wells on the gates' outputs, a smaller buffer pair and half its Miller capacitor, and arm
-       sources of W 64. With the core and pair extracted: PSRR 43.6 dB (aim 44 missed at fs_hot and by
-       0.03 dB at slow_hot), noise 168.0 nV/rtHz (aim 170 met), settling 26.3 us (aim 25 missed at
-       slow_cold and slow_hot); the attempts are in doc/notes.rst. Line regulation 0.73 to 2.59 mV/V.
+       sources of W 64. With the core and pair extracted this gave PSRR 43.6 dB, noise 168.0 nV/rtHz
+       and settling 26.3 us. With the buffer's load stage and the later release (R13, R15) they are 41.0
+       dB (slow_cold), 172.8 nV/rtHz (fast_hot) and 27.3 us (slow_cold): the aims of 44 dB, 170 nV/rtHz
+       and 25 us are missed, the rows met. The attempts are in doc/notes.rst. Line regulation 0.46 to
+       2.33 mV/V.
      - every row at five corners with pawl_bridge_core and pawl_ota_pair extracted; psrr prints
        line_reg_mv_per_v
+
+The findings R13 to R37 come from a second review: of the reference as built, in conditions that the
+locked rows do not set (supply ramps, brown-outs, loads, sink current, noise to low frequencies, R13 to
+R27), of the second phase's plan (R28 to R32), and of the drawn core and pair (R33 to R37). The rows that these findings added
+are the project's own, in signoff/pawl_bridge.toml, and run at every locked corner. Findings on the
+model (R22 to R24) and on the chopped OTA and its clock (R27 to R29, R31) are open until those parts are
+built, and signoff/pending lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R13
+     - Slow supply ramps at slow_cold: READY let go near VDD 1.19 V, before the loop could hold its
+       level, and VREF reached +7.5% on a 300 us ramp.
+     - certain, cold corners
+     - READY also waits for a supply comparator with hysteresis (1.496 to 1.513 V rising, 1.433 to
+       1.440 V falling over the five corners), squared up by two inverters, and the buffer lets go of
+       FIRST a few microseconds after its clamp and source switch. The ramps bench (1 us, 100 us, 1 ms
+       and 10 ms from 0 V, dropouts to 1.2 and 0.9 V) gives a worst overshoot of 0.58% (slow_cold) and a
+       worst settling of 20.0 us (slow_cold).
+     - ramps at every corner: ramps.overshoot_pct at most 1%, ramps.settle_us at most 30 us
+   * - R14
+     - VREF pulsed to 0.04 to 0.51 V while VDD was under 0.8 V, since the buffer's output PMOS
+       conducted before its holds acted.
+     - likely, every corner
+     - A regular PMOS switch (M12) in the source of the buffer's lvt output device is off until
+       READY, the clamp (M11) is W 80, and READY falls at once when the supply collapses. VREF stays under
+       15 mV while VDD is under 0.8 V on every ramp (ramps.low_vdd_v 14.7 mV, fs_hot) and on both starts
+       of the startup bench (startup.low_vdd_v 14.9 mV, fs_hot).
+     - ramps.low_vdd_v and startup.low_vdd_v at every corner, each at most 0.1 V
+   * - R15
+     - The buffer oscillated at 31 MHz at slow_cold with 1 pF and 10 uA drawn (-2.6 degrees).
+     - certain, slow_cold
+     - A load bench, buffer_loads, breaks the loop at the feedback with only the wiring, 10 pF and 50
+       pF on VREF, each with 10 uA sunk, none and 100 uA sourced. The buffer now has 10.9 pF of MIM on
+       VREF (six 30 x 30 um units), a 16 uA sink whose gate is also driven from FIRST above about 600 kHz,
+       and R1 of 22.2 kOhm, below 1 / gm of its pair. Least margin 47.5 degrees (fast_hot), 60.6 degrees
+       at 10 pF (fast_hot).
+     - buffer_loads at every corner: pm_min_deg at least 45, pm_10p_min_deg at least 50
+   * - R16
+     - The buffer sank only 7.25 uA at slow_cold.
+     - certain, slow_cold
+     - The sink is 16 uA at tt and 11.5 uA at slow_cold, so with 10 uA sunk 1.59 uA is left in the
+       output device there. VREF moves 3.45 to 4.72 mV from 10 uA sunk to 100 uA sourced (fs_hot worst).
+     - buffer_loads.dv_load_mv at most 5 mV at every corner
+   * - R17
+     - The OTA's Miller capacitor (80 x 80 um) and the TAP capacitor (31.5 x 31.5 um) were wider than
+       the 30 um that the kit's MIM generator draws.
+     - certain, drawing
+     - The Miller capacitor is C1[7:0], eight MIM units of 28.19 x 28.19 um (12.86 pF), the TAP
+       capacitor CF[1:0], two of 22.23 um (2.006 pF), and the buffer's capacitor on VREF CO[5:0], six of
+       30 x 30 um.
+     - tests/test_devices.py reads every schematic and bench; ota_loop, noise and startup at every corner
+   * - R18
+     - res_high_po at W 1 um, a width that the kit neither characterises nor draws.
+     - certain, drawing
+     - Every res_high_po is at W 0.35, 0.69, 1.41, 2.85 or 5.73 um with L scaled to keep its value (the
+       mirror's RS, the OTA's R1 and the buffer's R1 at W 1.41).
+     - tests/test_devices.py; every row at every corner
+   * - R19
+     - The trim bench printed the tree path at 27 C only; at slow_cold it is above 100 kOhm.
+     - certain
+     - The code is chosen at 27 C and the path is measured at the corner's own temperature: 87.1 kOhm
+       at tt, 103.5 at slow_cold and 110.1 at slow_hot.
+     - trim.path_kohm at most 150 kOhm at every corner (row trim_path)
+   * - R20
+     - benches/blocks/ was out of date and doc/notes.rst quoted it.
+     - certain
+     - The OTA and buffer block benches and the trim block bench were removed with their quotes;
+       core_balance stays, on the core as built.
+     - benches/blocks/core_balance.sp, run by signoff/pawl_bridge_core.toml under make check
+   * - R21
+     - The nets between blocks carried no wire load, while the leaves held ideal ones.
+     - certain
+     - Estimated loads of metal2 straps at about 0.08 fF/um, 8 to 24 fF a net, sit in
+       spice/pawl_bridge.spice on X, Y, A, B, P, NGATE, PBIAS, PBIAS2, NBIAS, KICK, READY, TAP and
+       VREF, the basis of each beside it.
+     - every row at every corner
+   * - R22
+     - The model took its loop terms from the whole reference in place, had no supply pin and one
+       emission coefficient.
+     - certain
+     - open: the model is rebuilt from block runs with a supply pin
+     - the model row, at every corner and at the other supply end, once built
+   * - R23
+     - The model's TAP filter lacked the string's and tree's capacitance, and it had no mirror noise.
+     - likely
+     - open, with R22. The trim bench now prints TAP's pole (tap_pole_khz).
+     - trim prints tap_pole_khz at every corner
+   * - R24
+     - The trim search drew the mirror's ratios apart and stated no uncertainty.
+     - certain
+     - open, with R22
+     - trim_search at tt
+   * - R25
+     - The drift measurement gave 0 ppm/C for a sweep of two points, the settling measurement 0 us for a
+       start that never came up, and a waveform test was skipped without ngspice.
+     - certain
+     - The drift measurement refuses a sweep that does not reach both ends with points between them,
+       the settling measurement fails a start that never reaches its band, and the waveform test fails
+       where ngspice is missing.
+     - tests/test_drift.py, tests/test_settling.py, tests/test_ramps.py and tests/test_waveform.py on
+       cases in tests/cases/
+   * - R26
+     - The documents blamed the spread on the buffer, put TAP's pole near 35 kHz, called the datasheet's
+       curves fresh runs while one reads doc/mismatch.csv, and said that VREF rises once with no
+       overshoot on every ramp.
+     - certain
+     - The trim search prints each group's share of the spread (tt, 1 sigma at VREF: loop offset 3.99
+       mV, buffer 2.97, mirror ratios 2.97, pnp and resistors 0.90), and doc/notes.rst says so. The trim
+       bench prints TAP's pole: 41.2 to 70.5 kHz over the five corners (R3 above). scripts/datasheet.py
+       names the file that it reads and runs every bench that it plots. The README gives the power-up
+       for each ramp from the ramps bench.
+     - trim_search and trim at every corner; read at the next review
+   * - R27
+     - 5.1 uV/rtHz at 10 Hz from the pair's flicker and the X and Y sources.
+     - design
+     - open: the chopped balancing OTA
+     - chop_flicker, once built
+   * - R28
+     - The clock logic as first planned would take the supply current over 60 uA at tt.
+     - certain
+     - open: a clock gate at CLK and one stage at CLK's rate
+     - chop.idd_ua at tt, once built
+   * - R29
+     - Chopping below 1 MHz leaves millivolts of ripple at VREF.
+     - certain
+     - open: chopping between 1 and 2.5 MHz only
+     - chop, once built
+   * - R30
+     - One nulling zero cannot make the buffer stable from an open output to 100 pF.
+     - certain
+     - Agreed. The buffer keeps its one nulling zero but gets 10.9 pF of MIM on VREF, so the outside
+       load is at most a fifth of the output's capacitance up to 50 pF, and the sink's gate is driven
+       from FIRST above about 600 kHz, so the output stage keeps its gm with 10 uA sunk. With 100 pF the
+       least margin is 43.0 degrees and with 1 nF 28.8 degrees (fast_hot); these are figures without a
+       row, and the README states the load range as up to 50 pF.
+     - buffer_loads at every corner; psrr at every corner with the MIM in place
+   * - R31
+     - The chop benches as first planned would pass or fail whatever the design did.
+     - certain, likely
+     - open: the offset source inside the chopped path, both flicker sources, the OTA alone for the
+       flicker run
+     - chop and chop_flicker, once built
+   * - R32
+     - On a 1 us ramp the buffer's first-stage pull-up lagged and the clamp could not hold VREF, and
+       READY, an analog sense node, leaked through a wider pull-up at fs_hot.
+     - certain
+     - The source switch, not the first-stage pull-up, now holds the output stage off, with 0.2 pF
+       of MIM from VDD to its gate so that it follows a 1 us ramp (ramps.low_vdd_v at most 14.7 mV). READY
+       is squared up by two inverters in pawl_startup before it reaches the holds, and its comparator's
+       pull-up is a regular PMOS, so it no longer leaks at fs_hot. VREF after power-up is 0.9978 V at
+       worst (slow_hot).
+     - ramps at 1 us and 10 us, and the vref rows after power-up, at every corner
+   * - R33
+     - The start-up's RREF and the trim string's bottom were each one long resistor, so the schematic
+       lacked the contact heads that the units drawn would have.
+     - certain, drawing
+     - RREF is RREF[60:0], 61 units of res_high_po W 0.69 L 44.75 in pawl_startup, and the trim
+       string's bottom is RBOTTOM[163:0], 164 units of the step's own W 0.35 L 89. Code 8 gives 1.0007 V
+       at tt (trim).
+     - trim and startup at every corner; tests/test_unit_counts.py
+   * - R34
+     - Q3 sat outside the core's ring of dummies.
+     - likely
+     - Q3 is at column 7, row 3 of the 9 x 7 array, among dummies on all eight sides; its emitter and
+       Q1's leave through gaps between the units to tracks of their own. Core area 30,618 um2.
+     - tests/test_placement.py reads the GDS with KLayout's Python (Q1 at Q2's centroid, Q3 among
+       dummies, each precision string's centroid at its row's centre, the pair's two sides at one
+       centroid); LVS and area in signoff/pawl_bridge_core.toml
+   * - R35
+     - The OTA pair had no guard ring and no VSS port, so its well's capacitance floated.
+     - certain
+     - A p-tap ring on VSS round the pair's n-well, and a VSS port on pawl_ota_pair and its instance.
+       Pair area 1,665.5 um2.
+     - LVS and area in signoff/pawl_ota_pair.toml; ota_loop at every corner
+   * - R36
+     - Every undrawn leaf held ideal wire-load capacitors.
+     - certain, drawing
+     - The estimates moved to spice/pawl_bridge.spice (R21); no leaf holds an ideal capacitor.
+     - tests/test_devices.py; every row at every corner
+   * - R37
+     - The README marked every figure "extracted" while five leaves and the wiring between them were
+       schematic.
+     - certain, documents
+     - Each figure now says "core and pair extracted, capacitance only; other leaves schematic".
+     - read at the next review

@@ -174,8 +174,9 @@ VREF at 1.4 V during the ramp
    the core was up (tt, slow_cold, slow_hot; schematic). A PMOS (M8) now ties FIRST to VDD while READY,
    the start-up's sense node, is low. That alone left VREF at 0.78 V at slow_cold, lifted by the ramp
    through C1 and the drain junction of the output device; an NMOS (M11) now also holds VREF at 0 V
-   through an inverter on READY. VREF rises once and its peak equals its final value at every corner and
-   crossing (startup prints vout_peak_v and overshoot_pct for the first start and after the dropout).
+   through an inverter on READY. On the startup bench's 10 us ramp VREF's peak then equalled its final
+   value at every corner and crossing (startup prints vout_peak_v and overshoot_pct for the first start
+   and after the dropout). Slower ramps were not run then, and they overshoot (see "Supply ramps" below).
 
 Slow start with the larger mirror units
    The W 48 and W 64 units put 30 to 40 pF on PBIAS, and at slow_cold the kick needed 10 us to pull PBIAS down:
@@ -210,7 +211,8 @@ VREF pulse during the ramp
    at fs_hot, against the 0.99 V of the specification), so they stay at W 1 (M8 at L 1). The startup
    bench now prints the pulse as vout_fall_v, the largest drop of VREF below its highest value so far:
    0.04 to 0.30 V on the first start and 0.29 to 0.39 V after the dropout, when TAP still holds charge,
-   always while VDD is under about 0.8 V. VREF then stays near 0 V until READY and rises once.
+   always while VDD is under about 0.8 V. VREF then stays near 0 V until READY and, on this ramp, rises
+   once. The pulse is now a row of its own (startup.low_vdd_v, see "Supply ramps" below).
 
 Model and trim search
 ---------------------
@@ -237,7 +239,117 @@ Spread blamed on the buffer
    draws one group of spreads at a time and prints each group's sigma at VREF before trim (tt, code
    8): the balancing loop's offset 3.99 mV, the buffer's offset 3.82 mV, the mirror's copy ratios
    2.96 mV, and the pnp and resistor units together 0.90 mV. The loop's offset and the buffer's are
-   about equal, and the mirror follows, so a smaller spread needs all three.
+   about equal, and the mirror follows, so a smaller spread needs all three. With the buffer's present
+   load stage the buffer's share is 2.97 mV and the others are unchanged (trim_search, tt).
+
+Supply ramps, loads and drawable devices
+----------------------------------------
+
+These entries come from the schematics of the start-up and the buffer, with the core and the OTA pair
+extracted where the run is a signoff sim of the whole reference.
+
+Overshoot on a slow supply ramp
+   A 300 us ramp took VREF to +7.5% at slow_cold: READY rose on the core's current alone, while VDD was
+   still too low for the buffer to hold its output, and released it into a loop that had no headroom.
+   READY now also waits for a supply comparator with hysteresis, a divider of VDD against P through an
+   lvt pair (1.50 V rising and 1.44 V falling at tt), and two inverters square it up before it drives
+   the holds. The ramps bench runs four ramps and two dropouts in one process (ramps.* rows).
+
+Ringing on the slow ramps that was the integrator's
+   The ramps bench first showed 0.86% overshoot on the 1 ms ramp at tt and up to 26% on the 10 ms ramp.
+   The trapezoidal rule rang on the buffer's release: gear at the same step gave 0.006%, and a 50 ns
+   step gave none. Gear was first set from ``.control``, where every ``reset`` drops it, so the 10 ms
+   ramp still ran the trapezoidal rule and needed a 50 ns step (5.5 minutes a corner). The bench now
+   sets gear and trtol=1 on a ``.option`` line and bounds the 10 ms ramp's step at 1 us, about 1 minute
+   40 seconds a corner. On the 10 ms ramp a 50 ns step over the whole ramp gave 0.0152% at slow_cold and
+   0.0779% at fs_hot, against 0.0264% and 0.0870% at the 1 us bound. The buffer's own loop is sound
+   near the trip point: 72.97 degrees at 1.45 V and 73.04 at 1.62 V at slow_cold, and 64.16 and 64.29
+   at fs_hot (buffer_loop with ``--at vdd``; at 1.45 V a scratch copy of the deck held READY high by a
+   nodeset, since the operating point falls inside the comparator's hysteresis).
+
+READY high at 1.07 V during a slow ramp
+   When the core sense lets go, P is still only about 0.45 V, so the comparator read the supply as high
+   for about 1.4 us (slow_cold). READY's rise is delayed by 0.1 uA from NBIAS discharging a 15 x 15 um
+   MIM (CD) tied to VDD, which outlasts P's rise.
+
+READY high under 0.35 V at fs_hot
+   READY rose while VDD was under 0.35 V at fs_hot. The lvt NMOS MRN at L 0.15 had a threshold of 0.655
+   V there, no lower than the 0.537 V of the regular PMOS against it. MRN became W 2 L 0.5, MRP a regular PMOS W 1
+   L 1. The lvt pull-up on HOLD then leaked more than the 0.1 uA of the delay at fs_hot and READY never
+   rose; MHP became a regular PMOS, W 1 L 0.5.
+
+VREF at 0.26 V with VDD at 0.3 V
+   With the gate of the lvt output device at VDD, it still leaked 136 nA at fs_hot (DC sweep of VDD), more
+   than the clamp could sink (124 nA), and a larger clamp did not help. A regular PMOS switch (M12, W 40 L
+   0.35) now sits in series with the output device's source, off until READY, with 0.2 pF of MIM from VDD
+   to its gate so that it follows a 1 us ramp. VREF is 0.000 V up to VDD = 0.9 V at fs_hot and fast_hot.
+
+Buffer unstable with an open output
+   With 10 uA sunk from VREF and nothing else on it, the old 10 uA sink left the output device carrying
+   0.16 uA: the buffer_loads bench gave -116 degrees at tt and a load regulation of 10.9 mV from 10 uA
+   sunk to 100 uA sourced, and the DC loop gain fell to 39.7 dB. The sink was made larger.
+
+A MIM on VREF and a larger sink alone
+   Six 30 x 30 um MIM units on VREF, a sink of nine units, a tail of two and R1 near 52 kOhm gave a worst
+   margin of 20 degrees at slow_cold. With 100 uA sourced and a small load, R1 was larger than 1 / gm of
+   the input pair, so the loop gain stayed near +8 dB above the zero and crossed over among the parasitic
+   poles near 16 MHz. With 10 uA sunk into 61 pF only about 3 uA was left in M6, the output pole fell to
+   200 to 300 kHz and the margin to 33 degrees. The load regulation was 6.0 mV at slow_cold, and the
+   supply would have been about 57 uA. R1 is now 22.2 kOhm (W 1.41 L 95), below 1 / gm of the pair, and
+   the sink's gate is also driven from FIRST through 1.22 pF of MIM (CK) over 165 kOhm from NBIAS (RB),
+   so the output stage keeps its gm above about 600 kHz when M6 is nearly off. CK from OUT instead of
+   FIRST gave 41 degrees at slow_cold and was not kept.
+
+Supply rejection lost to the coupling capacitor
+   R1 at 11 kOhm with two Miller units and CK of 1.82 pF gave margins of 48 to 54 degrees, but PSRR fell
+   to 37.9 dB at slow_cold, from half the bandwidth and CK's load on FIRST. RB at 110 kOhm gave 37.4 dB,
+   and 1.82 pF from FIRST to VDD did not help. One Miller unit with R1 at 16 kOhm gave 40.05 dB but 43.9
+   and 44.1 degrees at fast_hot and fs_hot. R1 at 22 kOhm, CK 30 x 20 um and RB 165 kOhm gave 41.1 dB
+   at slow_cold and 47.5 degrees at fast_hot. CK at 30 x 15 um with RB 220 kOhm gave 42.1 dB but 43.7
+   degrees at fs_hot.
+
+Drift lost to the buffer's systematic offset
+   With the new tail and sink the drift at fs_hot rose from 27.85 to 33.4 ppm/C and VREF at 85 C fell 1.1
+   mV: M6 ran at 2.4 times the current density of the first stage's load. The load back at three units
+   of W 8 L 1 gave 40.2 ppm/C, M6 as eight units of W 16 L 2 gave 30.6 ppm/C and 43 degrees at fs_hot,
+   and one load unit of W 8 L 1 with M6 unchanged gave 29.7 ppm/C and 7.45 mV of load regulation. The
+   load is now one unit of W 16 L 2 a side with M6 unchanged: 28.1 ppm/C at fs_hot.
+
+A margin test that missed a swapped minimum
+   Swapping min for max in the per-case margin of pawl/loads.py was not caught by the first tests.
+   tests/test_loads.py now also runs a whole case whose loop gain crosses 0 dB three times.
+
+Overshoot at the buffer's release into its MIM
+   With 10.9 pF of MIM on VREF, the ramps bench gave 1.69% at fast_hot and 1.23% at tt (ramps, five
+   corners). READY released the clamp M11, the source switch M12 and the hold on FIRST (M8) at one
+   moment, and VREF slewed at about 2 V/us, the 4 uA tail into C1, into 21 pF. During the slew M6 carries
+   about 40 uA more than the sink, and at its end FIRST must climb about 0.08 V with only the tail's
+   current to move it, so VREF ran over. M12 held on throughout gave 1.59%, so it is not the cause;
+   without CO it was 0.17%, without CK 3.0% and with CK doubled 1.86%. M8's gate now goes to LATE, READYN
+   inverted by a slow pull-up (M13, W 0.42 L 20) into 1.8 pF of MIM (C3) and a fast pull-down (M14), so M8
+   lets go of FIRST a few microseconds after the clamp and the switch, and R1 rose from 22.2 to 26.6
+   kOhm, which makes FIRST jump further when the pair turns. The worst overshoot is 0.58% at slow_cold.
+   LATE with 0.9 pF alone left 0.98% at fast_hot, because M8 works in weak inversion and its current
+   dies away however slowly its gate rises. R1 at 33 kOhm without LATE gave 0.63% but 45.2 degrees of
+   load margin at slow_hot. The later release costs settling: 27.3 us at slow_cold, against 25.9 us.
+
+VREF left at 0.15 V after a fast collapse
+   In the startup bench's 1 us fall at slow_cold READY fell only when VDD was down to about 0.83 V, and
+   M11's gate then fell with VDD, so the clamp stalled with 0.15 V left on CO and the 10 pF outside.
+   Nothing discharges them while VDD is at 0 V, so the second ramp started from 0.15 V
+   (startup.low_vdd_v). M11 went from W 20 to W 80 (nf 16, L 0.5, lvt), which costs no standing
+   current, and leaves 4.7 mV at slow_cold. M11 at L 0.15 was worse, 0.255 V.
+
+Load regulation over 5 mV with the source switch
+   M12 at W 40 dropped 25.4 mV at 100 uA sourced (slow_cold, DC), and the load regulation was 5.03 mV at
+   fs_hot. At W 80 it was 4.87 mV and at W 160 (nf 16) it is 4.79 mV, so the rest is the loop's own
+   output resistance, about 46 Ohm. M12 stays at W 160.
+
+Trim string's bottom in four long units
+   The bottom of the trim string was drawn as four units of 3652 um, which are equal but leave out the
+   contact heads that the layout has every 89 um. It is now 164 units of the step's own size (W 0.35 L
+   89), RBOTTOM[163:0]. Code 8 gives 1.00013 V at tt (trim, core and pair extracted), against 0.99941 V
+   before, and the drift at tt moves from 22.42 to 22.60 ppm/C.
 
 Tool facts
 ----------
@@ -252,5 +364,10 @@ Tool facts
   its corner deck with ``echo`` and sources it.
 - After a ``noise`` sweep the current plot is the integrated noise; ``setplot previous`` reaches the
   spectrum (noise_spectrum bench). Plot numbers are not reliable names after other analyses.
+- signoff refuses two runs of one bench at once unless each has its own ``--out``.
+- A copy of signoff's run.sp run by plain ngspice needs signoff's .spiceinit beside it (ngbehavior=hsa,
+  num_threads=1, the osdi path); without it ngspice stops on the kit's BSIM parameter checks.
+- Options set by ``option`` inside ``.control`` are dropped by every ``reset``; the ramps bench sets
+  gear on a ``.option`` line, which survives.
 - signoff refuses a run whose deck sets a temperature other than the corner's; trim_codes sets
   ``option temp=27`` and is run with ``--at temp=27``, as the trim bench is through its row's ``at``.

@@ -245,6 +245,25 @@ def draw_startup(runs):
     save(fig, "datasheet_startup.png")
 
 
+RAMPS = (("ramp_1us", "1 us"), ("ramp_100us", "100 us"), ("ramp_1ms", "1 ms"), ("ramp_10ms", "10 ms"))
+
+
+def draw_ramps(runs):
+    fig, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for index, corner in enumerate(("tt", "fast_hot")):
+        for number, (case, label) in enumerate(RAMPS):
+            _, vref, vdd = wave(written(runs["ramps", corner], "ramps", f"ramps_{case}.data"),
+                                "time", "v(vref)", "v(vdd)")
+            axes[index].plot(vdd, vref, color=f"C{number}", label=f"{label} ramp")
+        axes[index].set_title(f"VREF against VDD, ramps from 0 V, {corner}", fontsize=9)
+        axes[index].set_xlabel("VDD (V)")
+        axes[index].grid(True, alpha=0.3)
+    axes[0].set_ylabel("VREF (V)")
+    axes[0].legend(fontsize=8, loc="upper left")
+    caption(axes[0], "signoff sim ramps --corner tt and fast_hot, 10 pF on VREF, code 8, extracted core and pair")
+    save(fig, "datasheet_ramps.png")
+
+
 def draw_trim(runs):
     fig, axes = figure("VREF against trim code at 27 C")
     for index, corner in enumerate(CORNERS):
@@ -291,6 +310,7 @@ def main():
 
     jobs = [(bench, corner) for corner in CORNERS for bench in ("drift", "psrr", "trim_codes", "model")]
     jobs += [("startup", corner) for corner in ("tt", "slow_cold")]
+    jobs += [("ramps", corner) for corner in ("tt", "fast_hot")]
     jobs += [("noise_spectrum", corner) for corner in ("tt", "fast_hot")]
     jobs += [("trim_search", "tt")]
     try:
@@ -321,6 +341,7 @@ def main():
         draw_noise(runs)
         draw_psrr(runs)
         draw_startup(runs)
+        draw_ramps(runs)
         draw_trim(runs)
         draw_mismatch(runs)
     except DatasheetError as error:

@@ -72,3 +72,17 @@ def test_bench_resistors_and_mim_units(deck):
 
 def test_decks_are_found():
     assert "benches/middle_arm.sp" in DECKS and "benches/pair_bias.sp" in DECKS
+
+
+# long resistors as strings of the unit that the layout repeats
+
+def test_startup_reference_is_a_string_of_units():
+    reference = schematic.instances("pawl_startup")["RREF"]
+    assert (reference.count, reference.number("W"), reference.number("L")) == (61, 0.69, 44.75)
+
+
+def test_trim_bottom_is_a_string_of_steps():
+    devices = schematic.instances("pawl_trim")
+    bottom, step = devices["RBOTTOM"], devices["RU"]
+    assert bottom.count == 164
+    assert (bottom.number("W"), bottom.number("L")) == (step.number("W"), step.number("L"))

@@ -10,9 +10,10 @@ only, and a unity-gain buffer drives VREF.
 The PTAT current comes from a 1 : 24 pair of diode-connected pnp_05v5 held in balance by a two-stage
 Miller OTA with a pfet_01v8_lvt input pair. The OTA drives NGATE, the gate of a degenerated NMOS that sets
 the current of PBIAS, a diode-connected PMOS matched to the four arm sources. The start-up's READY stays
-low until the core carries about half its current; until then it kicks NGATE up, holds the OTA's output
-sink off, and holds the buffer's output at 0 V. Once VDD passes about 0.8 V, VREF therefore rises once,
-with no overshoot.
+low until the core carries about half its current and VDD has passed about 1.50 V (it falls again under
+about 1.44 V). Until then it kicks NGATE up, holds the OTA's output sink off, opens the switch in the
+buffer's output stage and clamps VREF to 0 V. READY also falls within about a microsecond when the
+supply collapses, so the clamp empties VREF while VDD can still drive it.
 
 ```
 VDD ──┬──────────────┬───────────┬───────────┬───────────┐
@@ -32,9 +33,9 @@ VDD ──┬──────────────┬───────�
 | pawl_ota_pair | xschem; drawn, layout/pawl_ota_pair.tcl | pfet_01v8_lvt pair, W 500 L 0.5 a side, ABBA with dummies, n-well on the tail |
 | pawl_ota_stages | xschem | 8 uA tail, nfet_01v8_lvt mirror load W 32 L 4, NMOS second stage, 12.9 pF Miller capacitor in eight MIM units with a 37.7 kOhm nulling resistor, the start-up's hold on D2 |
 | pawl_ota | SPICE | pawl_ota_pair + pawl_ota_stages |
-| pawl_startup | xschem | a one-unit copy of the core current against a res_high_po reference (READY), the kick on NGATE, and KICK |
+| pawl_startup | xschem | a one-unit copy of the core current against a reference of 61 res_high_po units at W 0.69, a supply comparator with hysteresis, a delay and a collapse detector, READY squared by two inverters, the kick on NGATE, and KICK |
 | pawl_trim | xschem | 16.1 MOhm string of res_high_po units at W 0.35 L 89 (steps and bottom alike), 16 taps, four levels of transmission gates with their wells on their outputs, 2 pF on TAP in two MIM units |
-| pawl_buffer | xschem | nfet_01v8_lvt pair W 20 L 2 on a 4 uA tail, PMOS second stage, 1.8 pF Miller capacitor with 22 kOhm, 16 uA output sink also driven from the first stage above about 600 kHz, 10.9 pF of MIM on VREF, output held low until READY |
+| pawl_buffer | xschem | nfet_01v8_lvt pair W 20 L 2 on a 4 uA tail, PMOS second stage behind a source switch, 1.8 pF Miller capacitor with 26.6 kOhm, 16 uA output sink also driven from the first stage above about 600 kHz, 10.9 pF of MIM on VREF, clamp on VREF until READY and a late release of the first stage |
 | pawl_bridge | SPICE | the top, with pawl_bridge_loops, the same circuit with its two loops brought out to ports |
 | pawl_bridge (model) | Verilog-A, model/pawl_bridge.va | the bridge's equations, with parameters fitted at each corner by the model bench |
 
@@ -56,66 +57,114 @@ there is no logic bench, reset test or digital flow.
 The specification's rows come from `signoff run signoff/pawl_bridge.toml` as CI runs it, at the locked
 corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high), slow_hot (ss, 1.62 V, 85 C, res
 and cap high), fast_hot (ff, 1.98 V, 85 C, res and cap low) and fs_hot (fs, 1.62 V, 85 C, res and cap
-low). In that run pawl_bridge_core and pawl_ota_pair are their extracted layouts (capacitance only) and
-the other cells their schematics; the table says "extracted" for such figures. The worst corner is named.
+low). In that run pawl_bridge_core and pawl_ota_pair are their extracted layouts, capacitance only, and
+pawl_mirror, pawl_ota_stages, pawl_startup, pawl_trim and pawl_buffer are their schematics, with the
+estimated wire loads of spice/pawl_bridge.spice between the blocks. The worst corner is named. The
+figures below are those of `signoff sim signoff/pawl_bridge.toml BENCH --corner C`, the same benches on
+the same netlists (run T of doc/datasheet.rst).
 
-| row | limit | worst | where | run, netlist | status |
-|---|---|---|---|---|---|
-| box drift, -40 to 85 C, code 8 | at most 50 ppm/C | 27.8 ppm/C | fs_hot | signoff run, extracted | met |
-| spot noise at 100 kHz | at most 200 nV/rtHz | 168.0 nV/rtHz | fast_hot | signoff run, extracted | met |
-| PSRR at 10 kHz, 10 pF | at least 40 dB | 43.6 dB | fs_hot | signoff run, extracted | met |
-| VREF at 27 C, code chosen at 27 C | 0.995 to 1.005 V | 0.9994 V | tt | signoff run, extracted | met |
-| mismatch sigma before trim, 30 seeds | at most 1.5% | 0.65% | tt | signoff run, extracted | met |
-| settling to 99% from the start of a 10 us ramp, first start and after a 10 us dropout | at most 30 us | 26.3 us | slow_hot | signoff run, extracted | met |
-| balancing loop phase margin | at least 50 deg | 70.2 deg | fs_hot | signoff run, extracted | met |
-| buffer phase margin, 10 pF | at least 50 deg | 61.7 deg | fast_hot | signoff run, extracted | met |
-| supply current | at most 60 uA at tt | 51.2 uA | tt | signoff run, extracted | met |
-| VREF after power-up, tt | 0.995 to 1.005 V | 0.9994 V | tt | signoff run, extracted | met |
-| VREF after power-up, each corner at its temperature | 0.99 to 1.01 V | 0.9965 V | slow_hot | signoff run, extracted | met |
-| model against transistors, -40 to 85 C | at most 2 mV | 0.90 mV | fs_hot | signoff run, model against extracted | met |
-| drift (stretch) | at most 25 ppm/C | 27.8 ppm/C | fs_hot | signoff run, extracted | missed at slow_cold, slow_hot and fs_hot |
-| noise (stretch) | at most 100 nV/rtHz | 168.0 nV/rtHz | fast_hot | signoff run, extracted | missed at every corner but slow_cold |
-| spread after trim over 200 model samples (reported) | | 0.29% | every corner | signoff run, model | reported |
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| box drift, -40 to 85 C, code 8 | at most 50 ppm/C | 27.3 ppm/C | fs_hot | met |
+| spot noise at 100 kHz | at most 200 nV/rtHz | 172.8 nV/rtHz | fast_hot | met |
+| PSRR at 10 kHz, 10 pF | at least 40 dB | 41.0 dB | slow_cold | met |
+| VREF at 27 C, code chosen at 27 C | 0.995 to 1.005 V | 1.0014 V | fs_hot | met |
+| mismatch sigma before trim, 30 seeds | at most 1.5% | 0.56% | tt | met |
+| settling to 99% from the start of a 10 us ramp, first start and after a 10 us dropout | at most 30 us | 27.3 us | slow_cold | met |
+| balancing loop phase margin | at least 50 deg | 70.4 deg | fs_hot | met |
+| buffer phase margin, 10 pF | at least 50 deg | 65.0 deg | fs_hot | met |
+| supply current | at most 60 uA at tt | 55.9 uA | tt | met |
+| VREF after power-up, tt | 0.995 to 1.005 V | 1.0007 V | tt | met |
+| VREF after power-up, each corner at its temperature | 0.99 to 1.01 V | 0.9978 V | slow_hot | met |
+| model against transistors, -40 to 85 C | at most 2 mV | 1.01 mV | fs_hot | met |
+| drift (stretch) | at most 25 ppm/C | 27.3 ppm/C | fs_hot | missed at slow_cold, slow_hot and fs_hot |
+| noise (stretch) | at most 100 nV/rtHz | 172.8 nV/rtHz | fast_hot | missed at every corner |
+| spread after trim over 200 model samples (reported) | | 0.29% | every corner | reported |
 
-Figures printed beside the rows, from `signoff sim signoff/pawl_bridge.toml BENCH --corner C` at the
-five corners, core and pair extracted:
+The project's own rows, in signoff/pawl_bridge.toml, run at the same five corners:
+
+| row | limit | worst | where | bench |
+|---|---|---|---|---|
+| VREF's highest value over its final value, supply ramps from 0 V in 1 us, 100 us, 1 ms and 10 ms and 10 us dropouts to 1.2 and 0.9 V (ramp_overshoot) | at most 1% | 0.58% | slow_cold, 100 us ramp | ramps |
+| time to stay within 1% of final, from VDD passing 1.62 V, the start of the 1 us ramp or the end of a dropout (ramp_settling) | at most 30 us | 20.0 us | slow_cold, 1 us ramp | ramps |
+| VREF while VDD is under 0.8 V, ramps (ramp_low_supply) | at most 0.1 V | 14.7 mV | fs_hot | ramps |
+| VREF while VDD is under 0.8 V, both starts of the startup bench (startup_low_supply) | at most 0.1 V | 14.9 mV | fs_hot | startup |
+| least buffer phase margin, open pin, 10 pF and 50 pF, each with 10 uA sunk, none and 100 uA sourced (buffer_load_margin) | at least 45 deg | 49.9 deg | fast_hot, 50 pF, no load | buffer_loads |
+| least buffer phase margin at 10 pF over the three load currents (buffer_load_margin_10p) | at least 50 deg | 63.3 deg | fast_hot, 10 uA sunk | buffer_loads |
+| change of VREF from 10 uA sunk to 100 uA sourced (load_regulation) | at most 5 mV | 4.79 mV | fs_hot | buffer_loads |
+| resistance of the selected tree path at the corner's own temperature (trim_path) | at most 150 kOhm | 110.0 kOhm | slow_hot | trim |
+
+Figures printed beside the rows, from the same runs:
 
 | figure | value | where | bench |
 |---|---|---|---|
-| current in RMA and in RMB at 27 C | 61 to 78 nA, and 0.4 to 1.3 nA | every corner | middle_arm |
-| current in RMA at -40 and 85 C | 197 to 260 nA, and -53 to -77 nA | every corner | middle_arm |
+| current in RMA and in RMB at 27 C | 60 to 78 nA, and 0.5 to 1.3 nA | every corner | middle_arm |
+| current in RMA at -40 and 85 C | 196 to 259 nA, and -53 to -77 nA | every corner | middle_arm |
 | OTA pair's VSD less its VDsat, and the tail's | at least 0.148 V and 0.274 V | fs_hot, slow_cold | ota_loop |
-| VREF's highest value over its final value, first start and after the dropout | 0% | every corner | startup |
-| VREF's pulse while VDD is under about 0.8 V, first start and after the dropout | 0.04 to 0.30 V, and 0.29 to 0.39 V | slow_cold to fs_hot | startup |
-| DC line regulation, 1.62 to 1.98 V | 0.73 to 2.59 mV/V | slow_cold to fs_hot | psrr |
-| supply current during operation | 36.0 to 69.2 uA | slow_cold to fast_hot | supply |
+| VDD at which READY rises and falls, 1 ms ramps | 1.496 to 1.513 V, and 1.432 to 1.440 V | fast_hot to slow_cold | ramps |
+| TAP's pole, string and tree at the chosen code | 41.2 to 70.5 kHz | slow_hot to fast_hot | trim |
+| buffer phase margin with 100 pF and with 1 nF | at least 44.9 deg and 29.7 deg | fast_hot | buffer_loads |
+| dip of VREF at a 0 to 50 uA step, 10 pF, and its recovery to 1 mV | 49.7 to 65.7 mV, 1.10 to 1.68 us | every corner | buffer_loads |
+| largest current that the buffer sinks | 11.5 uA | slow_cold | buffer_loads |
+| DC line regulation, 1.62 to 1.98 V | 0.46 to 2.33 mV/V | slow_cold to fs_hot | psrr |
+| supply current during operation | 39.4 to 76.2 uA | slow_cold to fast_hot | supply |
 
-Two longer runs, outside CI, cover what the locked corners do not. `make crossings` ran every bench once
-at the 24 crossings of process, supply, temperature and passives, core and pair extracted
-(doc/crossings.csv): 624 figures, none missed and none failed. Its worst values are a drift of 30.5
-ppm/C (fs, 1.62 V, -40 C, res high), noise of 170.9 nV/rtHz (sf, 1.98 V, 85 C, res low), PSRR of 43.1 dB
-(fs, 1.62 V, 85 C, res high), settling of 26.2 us (ff, 1.62 V, 85 C, res high), VREF after power-up
-of 0.9946 V (sf, 1.62 V, 85 C, res low) and a ramp pulse of 0.51 V (fs, 1.62 V, -40 C, res high). `make mismatch` ran the trim bench over 200 fixed seeds at tt, core and pair extracted
-(doc/mismatch.csv): VREF at code 8 has a sigma of 0.63% (0.982 to 1.017 V), the code chosen at 27 C runs
-from 5 to 11, and after trim the sigma is 0.17% and the worst sample is 0.30% from 1.00 V.
+## Conditions of use
 
-All three configurations end SIGNOFF PASS: signoff/pawl_bridge.toml (the specification's rows at the
-five corners, the model and the planted faults), signoff/pawl_bridge_core.toml and
-signoff/pawl_ota_pair.toml (DRC with KLayout and Magic, LVS and extraction of each drawn cell, and a row
-on that cell alone). The design review's own aims beyond the specification are not all met: PSRR of 44
-dB is missed at fs_hot (43.6 dB) and slow_hot (43.97 dB), and settling within 25 us at slow_cold (26.0
-us) and slow_hot (26.3 us); doc/notes.rst records the attempts.
+The supply may come up at any rate from 1 us to 10 ms. VREF stays near 0 V (under 15 mV while VDD is
+under 0.8 V) until VDD has passed about 1.50 V and the core is biased, and then rises to its final
+value. The ramps bench (10 pF on VREF, code
+8) gives, as worst over the five corners:
+
+| supply event | overshoot of VREF | settled to 1% |
+|---|---|---|
+| ramp from 0 V in 1 us | 0.09% (slow_cold) | 20.0 us from the start of the ramp (slow_cold) |
+| ramp from 0 V in 100 us | 0.58% (slow_cold) | 8.7 us after VDD passes 1.62 V (slow_cold) |
+| ramp from 0 V in 1 ms | 0.51% (slow_cold) | already within 1% when VDD passes 1.62 V |
+| ramp from 0 V in 10 ms | 0.34% (slow_cold) | already within 1% when VDD passes 1.62 V |
+| 10 us dropout to 1.2 V and back | 0.14% (tt) | 15.5 us after the supply returns (slow_cold) |
+| 10 us dropout to 0.9 V and back | 0% | 14.8 us after the supply returns (slow_cold) |
+
+A dropout below about 1.44 V is a brown-out. READY falls, the clamp takes VREF to 0 V, and the reference
+starts again when the supply returns, so a load that must not see VREF move should wait for the settling
+time after any dip below that level. A fast collapse to 0 V leaves VREF under 15 mV when the supply
+comes back (startup bench).
+
+VREF is stable with anything from an open pin to 50 pF outside the macro, and with a load from 10 uA
+sunk to 100 uA sourced. The buffer holds 10.9 pF of MIM on VREF, so the outside load adds to that. At
+100 pF the margin falls to 44.9 degrees and at 1 nF to 29.7 degrees (fast_hot), so larger loads are not
+recommended. A load step of 0 to 50 uA with 10 pF dips VREF by up to 66 mV, and it recovers to within
+1 mV in 1.7 us.
+
+Two longer runs outside CI cover what the locked corners do not, and both were last run on the circuit
+as it stood before the start-up's supply threshold and the buffer's load stage were added. They have not
+been run on the present circuit, so their figures describe the earlier design. `make crossings` ran
+seven benches once at the 24 crossings of process, supply, temperature and passives, core and pair
+extracted (doc/crossings.csv): 624 figures, none missed and none failed, with a worst drift of 30.5 ppm/C
+(fs, 1.62 V, res high) and PSRR of 43.1 dB (fs, 1.62 V, 85 C, res high). `make mismatch` ran the trim
+bench over 200 fixed seeds at tt (doc/mismatch.csv): VREF at code 8 had a sigma of 0.63%, the code
+chosen at 27 C ran from 5 to 11, and after trim the sigma was 0.17% and the worst sample 0.30% from 1.00
+V. On the present circuit the 30 seeds of the row give a sigma of 0.56% before trim (0.991 to 1.012 V).
+
+Every configuration is run whole by CI: signoff/pawl_bridge.toml (the specification's rows and the
+project's own at the five corners, the model and the planted faults), signoff/pawl_bridge_core.toml and
+signoff/pawl_ota_pair.toml (DRC with KLayout and Magic, LVS and extraction of each drawn cell, and its
+area row). The design review's own aims beyond the specification are not all met: PSRR of 44 dB is
+missed at slow_cold (41.0 dB), slow_hot (41.4 dB) and fs_hot (43.1 dB), and settling within 25 us at
+slow_cold (27.3 us) and slow_hot (25.7 us); doc/notes.rst records the attempts.
 
 The model bench (`signoff sim signoff/pawl_bridge.toml model --corner C`) runs, at the corner, a pnp
 unit and 24 units, the res_high_po segments of the core and the string and the tap capacitor over
 temperature, the balancing loop with its loads, and the buffer as a follower, and fits the model's
-parameters to them. It then sweeps the model and the whole reference (core and pair extracted) from -40
-to 85 C at the code that the transistors choose at 27 C. The largest difference is 0.68 mV at tt, 0.72
-mV at slow_cold and slow_hot, 0.83 mV at fast_hot and 0.90 mV at fs_hot. The trim search (`signoff sim
+parameters to them. It then sweeps the model and the whole reference from -40 to 85 C at the code that
+the transistors choose at 27 C. The largest difference is 0.69 mV at tt, 0.71 mV at slow_cold and
+slow_hot, 0.82 mV at fast_hot and 1.01 mV at fs_hot. The trim search (`signoff sim
 signoff/pawl_bridge.toml trim_search --corner tt`) draws 200 fixed-seed samples of the model, with each
 parameter's spread taken from 16 mismatch draws of the same blocks, and trims each at 27 C. It gives a
-sigma of 0.67% before trim and 0.17% after, against 0.63% and 0.17% for the 200 transistor samples of
-doc/mismatch.csv, and a largest deviation after trim of 0.29% (transistors 0.30%).
+sigma of 0.55% before trim and 0.17% after, with codes 5 to 10 and a largest deviation after trim of
+0.29%. Drawn one group at a time, the spreads give sigmas at VREF of 3.99 mV for the balancing loop's
+offset, 2.97 mV for the buffer, 2.97 mV for the mirror's copy ratios and 0.90 mV for the pnp and
+resistor units together (tt, code 8).
 
 The planted faults are tests/faults/ota_inputs_swapped.patch (the OTA's inputs swapped, caught by the
 balancing loop's phase margin), tests/faults/string_on_diode_arm.patch (the trim string hung on A
@@ -133,14 +182,17 @@ drawn layouts:
 
 | cell | picture | area |
 |---|---|---|
-| pawl_bridge_core | doc/pawl_bridge_core.png | 30508 um2 |
-| pawl_ota_pair | doc/pawl_ota_pair.png | 1567 um2 |
+| pawl_bridge_core | doc/pawl_bridge_core.png | 30618 um2 |
+| pawl_ota_pair | doc/pawl_ota_pair.png | 1665.5 um2 |
 
 Each cell is a Magic Tcl script in layout/ that places the kit's devices with magic::gencell and wires
 them; `make` builds build/gds/CELL.gds. The core keeps Q1 in the centre of a 5 x 5 array with the 24
-units of Q2, inside a ring of dummy units, with Q3 beside it; the bridge resistors are interdigitated
-from equal units with a dummy at each end, in one guard ring. The pair is interleaved ABBA with dummies
-in an n-well of its own tied to the tail. `make pictures` draws the PNGs from the GDS with KLayout's
+units of Q2 and Q3 in a column of its own, all inside a ring of dummy units, so Q3 has dummies on all
+eight sides. The bridge resistors are interdigitated from equal units with a dummy at each end, in one
+guard ring. The pair is interleaved ABBA with dummies in an n-well of its own tied to the tail, inside a
+p-tap guard ring on VSS. tests/test_placement.py reads both GDS files with KLayout's Python and checks
+that Q1 sits at Q2's centroid, that Q3 is among dummies, that each precision string's centroid is at its
+row's centre, and that the pair's two sides share one centroid. `make pictures` draws the PNGs from the GDS with KLayout's
 Python (scripts/layout_png.py).
 
 ## Set-up
@@ -182,10 +234,10 @@ each ngspice on one thread.
 
 | path | contents |
 |---|---|
-| xschem/ | leaf cells, schematic and symbol |
+| xschem/ | leaf cells, schematic and symbol, drawn in xschem with instance arrays for repeated units |
 | spice/ | pawl_ota and pawl_bridge, hand-written |
 | benches/ | one ngspice deck a bench, the fixtures they share, and benches/blocks/ for single blocks |
-| pawl/ | box drift, PSRR and settling measurements, the model bench and its fits, and the trim search, with their tests in tests/ |
+| pawl/ | the measurements (box drift, PSRR, settling, supply ramps in ramps.py, buffer loads in loads.py), the reading of schematics (schematic.py) and of drawn placement (placement.py), the model bench and its fits, and the trim search, with their tests in tests/ |
 | model/ | the Verilog-A model of the reference |
 | scripts/ | the tap sweep, the crossings and mismatch runs, and the layout pictures |
 | layout/ | the Magic Tcl scripts of pawl_bridge_core and pawl_ota_pair |
