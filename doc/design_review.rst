@@ -89,8 +89,8 @@ result is in the README's tables.
      - The 2.0 MOhm trim string drew about 0.52 uA from P through RMA, 12% of an arm, so the tap moved the
        level.
      - design, every corner
-     - The string is 16.4 MOhm of res_high_po at W 0.35 (about 65 nA), and RD 9 units moves the bridge's
-       balance so that RMB carries about 1 nA at 27 C. RMA carries 61 to 78 nA at 27 C. A PTAT current fed
+     - The string is 16.1 MOhm of res_high_po at W 0.35 (about 65 nA), and RD 9 units moves the bridge's
+       balance so that RMB carries about 1 nA at 27 C. RMA carries 60 to 78 nA at 27 C. A PTAT current fed
        into P was tried and dropped (doc/notes.rst).
      - middle_arm prints the current in RMA and RMB at 27 C, -40 C and 85 C at every corner
    * - R11
@@ -101,7 +101,8 @@ result is in the README's tables.
        also holds the OTA's D2 low, so the kick lifts NGATE at once. The four devices of the hold and the
        clamp are lvt, so they act from a VDD of about 0.8 V. Below that VREF can pulse to 0.04 to 0.39 V
        (0.51 V over the crossings) and falls back to 0 V; on the startup bench's 10 us ramp it then rises
-       once, with no overshoot at any corner or crossing. Slower ramps overshot (R13).
+       once, with no overshoot at any corner or crossing. Slower ramps overshot (R13), and the pulse
+       is now held under 15 mV (R14).
      - startup prints vout_peak_v, overshoot_pct and vout_fall_v, first start and after the dropout, at
        every corner; make crossings
    * - R12
