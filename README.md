@@ -239,8 +239,8 @@ each ngspice on one thread.
 | benches/ | one ngspice deck a bench, the fixtures they share, and benches/blocks/ for single blocks |
 | pawl/ | the measurements (box drift, PSRR, settling, supply ramps in ramps.py, buffer loads in loads.py), the reading of schematics (schematic.py) and of drawn placement (placement.py), the model bench and its fits, and the trim search, with their tests in tests/ |
 | model/ | the Verilog-A model of the reference |
-| scripts/ | the tap sweep, the crossings and mismatch runs, and the layout pictures |
+| scripts/ | the tap sweep, the crossings and mismatch runs, the datasheet's curves and the layout pictures |
 | layout/ | the Magic Tcl scripts of pawl_bridge_core and pawl_ota_pair |
 | signoff/ | the configuration of the whole reference, the two configurations of the drawn cells, the locked limits and the list of open items |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
-| doc/ | the design review, the design notes, the layout pictures, and the results of make tap-sweep, make crossings and make mismatch (tap_sweep.csv, crossings.csv, mismatch.csv) |
+| doc/ | the datasheet and its curves, the design review, the design notes, the layout pictures, and the results of make tap-sweep, make crossings and make mismatch (tap_sweep.csv, crossings.csv, mismatch.csv) |
