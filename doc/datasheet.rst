@@ -410,9 +410,9 @@ Least, typical (tt) and greatest value over the five locked corners, with the co
      - at most 2 mV
      - T, model (model against the transistors, core and pair extracted)
    * - largest deviation from 1.00 V after trim, 200 model samples (trim_search.worst_after_trim_pct)
-     - 0.289% (slow_cold, slow_hot)
-     - 0.292%
-     - 0.293% (fast_hot)
+     - 0.288% (fast_hot)
+     - 0.290%
+     - 0.291% (slow_cold, slow_hot)
      - reported only
      - T, trim_search (model)
    * - mismatch sigma of VREF before trim, 30 seeds at tt (mismatch.vout_v)
@@ -817,46 +817,66 @@ noise reaches VREF without the roll-off that the real loop, crossing over at 106
 Trim search
 -----------
 
-The trim_search bench (pawl/trim_search.py) draws the spread of each model parameter from 16 mismatch
-draws of the same blocks at the corner: four pnp units, eight core units, the balancing loop and the
-buffer. In those draws at tt the loop's offset has a sigma of 0.75 mV and the buffer's 2.86 mV. It then
-evaluates 200 fixed-seed model samples at every code at 27 C and chooses for each the code nearest 1.00 V.
-Beside the transistors:
+The trim_search bench (pawl/trim_search.py) runs the blocks of the model bench 64 times with mismatch on,
+at 27 C and at the corner's process and supply: four pnp units, eight core units, the balancing loop and
+the buffer. The same blocks run once more without mismatch, and every term is taken as its offset from
+that run, so the draws' means are kept. The bench then draws 200 fixed-seed model samples from a
+multivariate normal with the means and covariance of the draws, evaluates each at every code at 27 C and
+chooses for each the code nearest 1.00 V.
+
+The loop's offset and the mirror's three ratios come from one instance in one run, so their covariance
+is taken whole. At tt the ratios correlate 0.39 to 0.61 with each other and 0.07 to 0.17 with the
+offset. The buffer, the pnp units and the core units are other instances in other runs and enter as
+independent terms. In the draws at tt the loop's offset has a sigma of 0.92 mV and the buffer's 2.10 mV.
+
+A sigma from 64 draws lies within 0.85 to 1.21 times its true value (95%, chi-square with 63 degrees of
+freedom, against 0.74 to 1.55 for 16 draws). The bench draws the same samples again with the spread
+scaled to each end of that range and prints the sigmas they give (sigma_before_low_pct,
+sigma_before_high_pct and the same after trim). After trim the step sets the sigma, so its range is
+narrow. The interval leaves out the 200 samples' own uncertainty of about 0.91 to 1.11 times. The
+transistor column is given only for reference. Its interval is that of 200 samples.
 
 .. list-table::
    :header-rows: 1
 
    * - VREF
-     - model, 200 samples (run T, trim_search at tt)
+     - model, 200 samples (trim_search at tt)
      - transistors, 200 seeds (run M, doc/mismatch.csv, earlier circuit)
    * - mean before trim, code 8
-     - 1.0017 V
+     - 1.0004 V
      - 1.0006 V
-   * - sigma before trim
-     - 0.55%
-     - 0.63%
+   * - sigma before trim (95% interval)
+     - 0.58% (0.49 to 0.70%)
+     - 0.63% (0.58 to 0.70%)
    * - least and greatest before trim
-     - 0.9892 to 1.0161 V
+     - 0.9868 to 1.0163 V
      - 0.9820 to 1.0172 V
    * - codes chosen at 27 C
      - 5 to 10
      - 5 to 11
-   * - sigma after trim
-     - 0.167%
-     - 0.173%
+   * - sigma after trim (95% interval)
+     - 0.167% (0.164 to 0.170%)
+     - 0.173% (0.158 to 0.192%)
    * - least and greatest after trim
      - 0.9971 to 1.0029 V
      - 0.9971 to 1.0030 V
    * - largest deviation from 1.00 V after trim
-     - 0.292%
+     - 0.290%
      - 0.296%
 
 The largest deviation after trim is half a step, so the trim's resolution sets it. At the other corners
-(run T) the model gives a sigma of 0.53 to 0.57% before trim and 0.167 to 0.169% after, and a largest
-deviation of 0.289 to 0.293%. Run M was made on the circuit before the start-up's supply threshold and
-the buffer's load stage and has not been run since. All 200 of its transistor runs are good, and their
-chosen codes are 5 (1 sample), 6 (21), 7 (44), 8 (79), 9 (38), 10 (16) and 11 (1). On the present
-circuit the 30 seeds of run U give a sigma of 0.56% before trim.
+the model gives a sigma of 0.56 to 0.59% before trim (0.48 to 0.71% over the intervals) and 0.165 to
+0.172% after, and a largest deviation of 0.288 to 0.291%. Drawn one group at a time from the same
+samples, with the other terms at nominal, the spreads give sigmas at VREF of 4.89 mV for the loop's
+offset (the OTA and the pair of q1 and q2), 2.96 mV for the mirror's ratios, 2.18 mV for the buffer and
+0.92 mV for the pnp and resistor units (tt, code 8). The root sum of their squares is 6.2 mV against
+5.8 mV for all terms together. The groups are not quite independent, since the loop's offset and the
+ratios are drawn together, and the 200 samples carry their own uncertainty.
+
+Run M was made on the circuit before the start-up's supply threshold and the buffer's load stage and
+has not been run since. All 200 of its transistor runs are good, and their chosen codes are 5 (1
+sample), 6 (21), 7 (44), 8 (79), 9 (38), 10 (16) and 11 (1). On the present circuit the 30 seeds of run
+U give a sigma of 0.56% before trim.
 
 Crossings
 ---------

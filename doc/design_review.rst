@@ -122,7 +122,7 @@ The findings R13 to R37 come from a second review: of the reference as built, in
 locked rows do not set (supply ramps, brown-outs, loads, sink current, noise to low frequencies, R13 to
 R27), of the second phase's plan (R28 to R32), and of the drawn core and pair (R33 to R37). The rows that these findings added
 are the project's own, in signoff/pawl_bridge.toml, and run at every locked corner. Findings on the
-model (R22 to R24) and on the chopped OTA and its clock (R27 to R29, R31) are open until those parts are
+model (R22 and R23) and on the chopped OTA and its clock (R27 to R29, R31) are open until those parts are
 built, and signoff/pending lists them.
 
 .. list-table::
@@ -213,10 +213,14 @@ built, and signoff/pending lists them.
      - open, with R22. The trim bench now prints TAP's pole (tap_pole_khz).
      - trim prints tap_pole_khz at every corner
    * - R24
-     - The trim search drew the mirror's ratios apart and stated no uncertainty.
+     - The trim search drew the mirror's ratios apart, removed the draws' means and stated no
+       uncertainty.
      - certain
-     - open, with R22
-     - trim_search at tt
+     - The trim search draws its samples from the means and covariance of 64 mismatch draws of the
+       blocks and prints the sigma before and after trim at both ends of its 95% interval: 0.58% (0.49
+       to 0.70%) and 0.167% (0.164 to 0.170%) at tt. The 200 transistor samples of doc/mismatch.csv
+       are quoted beside them in doc/datasheet.rst.
+     - trim_search at every corner
    * - R25
      - The drift measurement gave 0 ppm/C for a sweep of two points, the settling measurement 0 us for a
        start that never came up, and a waveform test was skipped without ngspice.
@@ -231,8 +235,9 @@ built, and signoff/pending lists them.
        curves fresh runs while one reads doc/mismatch.csv, and said that VREF rises once with no
        overshoot on every ramp.
      - certain
-     - The trim search prints each group's share of the spread (tt, 1 sigma at VREF: loop offset 3.99
-       mV, buffer 2.97, mirror ratios 2.97, pnp and resistors 0.90), and doc/notes.rst says so. The trim
+     - The trim search prints each group's share of the spread from its joint draw (tt, 1 sigma at
+       VREF: loop offset 4.89 mV, mirror ratios 2.96, buffer 2.18, pnp and resistors 0.92), and
+       doc/notes.rst says so. The trim
        bench prints TAP's pole: 41.2 to 70.5 kHz over the five corners (R3 above). scripts/datasheet.py
        names the file that it reads and runs every bench that it plots. The README gives the power-up
        for each ramp from the ramps bench.

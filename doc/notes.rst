@@ -230,17 +230,27 @@ Model noise above the transistors'
    densities are printed beside each other only; the specification asks for agreement of VREF.
 
 Trim search against the transistors
-   The trim search (tt, 200 model samples, spreads from 16 mismatch draws of the blocks) gives a sigma
-   of 0.59% before trim and 0.17% after, codes 5 to 10 and a largest deviation of 0.29% after trim. The
-   200 transistor samples of ``make mismatch`` give 0.63% and 0.17%, codes 5 to 11 and 0.30%.
+   The trim search first drew every model term on its own from 16 mismatch draws of the blocks. It
+   drew the mirror's three ratios apart, though they come from one instance and correlate 0.39 to
+   0.61. It measured the pnp and unit copies from each draw's own mean, which drops the part that the
+   copies of one draw share by chance. It also gave no interval, and a sigma from 16 draws lies within
+   0.74 to 1.55 times its true value. It now takes the offsets of 64 draws from a run without mismatch,
+   draws the samples from their means and covariance, and prints the sigmas at both ends of the
+   chi-square interval (0.85 to 1.21 times for 64 draws). At tt it gives 0.58% before trim (0.49 to
+   0.70%) and 0.167% after (0.164 to 0.170%), codes 5 to 10 and a largest deviation of 0.290%. The
+   earlier draw gave 0.55% and 0.167%. The 200 transistor samples of ``make mismatch``, on the earlier
+   circuit, give 0.63% (0.58 to 0.70%) and 0.173%, codes 5 to 11 and 0.296%. More draws would narrow
+   the interval only slowly: 250 draws would still leave 0.92 to 1.10 times, and each draw takes about
+   1.4 s.
 
 Spread blamed on the buffer
-   An earlier entry named the buffer's offset as the largest part of the spread. The trim search now
-   draws one group of spreads at a time and prints each group's sigma at VREF before trim (tt, code
-   8): the balancing loop's offset 3.99 mV, the buffer's offset 3.82 mV, the mirror's copy ratios
-   2.96 mV, and the pnp and resistor units together 0.90 mV. The loop's offset and the buffer's are
-   about equal, and the mirror follows, so a smaller spread needs all three. With the buffer's present
-   load stage the buffer's share is 2.97 mV and the others are unchanged (trim_search, tt).
+   An earlier entry named the buffer's offset as the largest part of the spread. The trim search draws
+   its samples once and prints, for each group of terms, the sigma at VREF before trim that the group
+   gives alone (tt, code 8): the balancing loop's offset (the OTA and the pair of q1 and q2) 4.89 mV,
+   the mirror's ratios 2.96 mV, the buffer's offset 2.18 mV, and the pnp and resistor units together
+   0.92 mV. The loop's offset leads, and the mirror and the buffer follow, so a smaller spread needs
+   all three, the loop's offset first. With 16 independent draws and the means removed the same groups
+   gave 3.99, 2.97, 2.97 and 0.90 mV.
 
 Supply ramps, loads and drawable devices
 ----------------------------------------

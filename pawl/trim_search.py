@@ -1,15 +1,14 @@
 """Trim search on the model: fixed-seed mismatch samples of its parameters, each trimmed at 27 C.
 
 signoff runs this once a corner as the command of the bench "trim_search". The nominal card is fitted
-here as the model bench fits it, and the spread of each parameter comes from mismatch runs of the same
-blocks at the corner; nothing is read from another bench's run.
+here as the model bench fits it, and the samples are drawn from the joint spread (means and covariance) of
+mismatch runs of the same blocks at the corner; nothing is read from another bench's run.
 """
 
 import csv
 import math
 import os
 import re
-import statistics
 import sys
 from pathlib import Path
 
@@ -19,13 +18,26 @@ from . import MeasurementError, run
 from . import model_bench as blocks
 from . import model_fit
 
-BLOCK_SEEDS = range(1, 17)
+# 64 draws put a sigma within 0.85 to 1.21 times its own value (95%), at about 1.4 s a draw
+BLOCK_SEEDS = range(1, 65)
 MODEL_SAMPLES = 200
 MODEL_SEED = 1
 UNIT_COPIES = 8
 PNP_COPIES = 4
 TRIM_TEMP = 27
 CODES = range(16)
+LEVEL = 0.95
+
+LOOP_TERMS = ("vos", "y_ratio", "a_ratio", "b_ratio")
+SCALES = ("r1", "rd", "rb", "rma", "rmb")
+TERMS = ("vos", "pair_vos", "y_ratio", "a_ratio", "b_ratio", "buffer_vos", "log_is0") \
+    + tuple(f"{name}_scale" for name in SCALES)
+DRAW_KEYS = ("log_is", "unit", "buffer_vos") + LOOP_TERMS
+
+# groups of terms whose share of VREF's spread before trim is printed
+GROUPS = {"loop_offset": ("vos", "pair_vos"), "mirror_ratios": ("y_ratio", "a_ratio", "b_ratio"),
+          "buffer": ("buffer_vos",),
+          "pnp_resistors": ("log_is0",) + tuple(f"{name}_scale" for name in SCALES)}
 
 
 def mismatch_header(header, seed):
@@ -60,12 +72,12 @@ def device_copies(values):
     return "\n".join(lines) + f"\n\n.control\noption temp={TRIM_TEMP}\nop\nprint {printed}\n.endc"
 
 
-def sample_blocks(bench_folder, header, netlist, values, vdd, seed):
-    """One mismatch draw of the blocks at 27 C: pnp Vbe and Is, core units, the loop and the buffer."""
-    folder = Path(bench_folder) / f"seed_{seed}"
+def sample_blocks(bench_folder, header, netlist, values, vdd, seed=None):
+    """One draw of the blocks at 27 C (pnp Vbe and Is, core units, the loop and the buffer), nominal without a seed."""
+    folder = Path(bench_folder) / (f"seed_{seed}" if seed is not None else "nominal")
     folder.mkdir(exist_ok=True)
     header_file = folder / "header.spice"
-    header_file.write_text(mismatch_header(header, seed))
+    header_file.write_text(mismatch_header(header, seed) if seed is not None else Path(header).read_text())
     bench = blocks.Bench(folder, header_file, netlist)
 
     log = bench.run("devices", "pawl-bridge trim search block: pnp and res_high_po copies, one mismatch draw",
@@ -95,47 +107,135 @@ def sample_blocks(bench_folder, header, netlist, values, vdd, seed):
     return draw
 
 
-def spreads(draws, counts):
-    """Standard deviations of the model's parameters over the block draws."""
-    log_is = np.array([value for draw in draws for value in draw["log_is"]])
-    units = np.array([draw["unit"] for draw in draws])
-    unit_sigma = float(np.std(units / units.mean(axis=1, keepdims=True), ddof=1))
-    pnp_sigma = float(np.std(log_is - np.repeat([np.mean(d["log_is"]) for d in draws], PNP_COPIES), ddof=1))
+def checked(draw, where):
+    """The draw's values as arrays, refused when a key is missing, a copy is lost or a value is not finite."""
+    missing = [key for key in DRAW_KEYS if key not in draw]
+    if missing:
+        raise MeasurementError(f"{where} has no {', '.join(missing)}")
+    found = {key: np.asarray(draw[key], dtype=float) for key in DRAW_KEYS}
+    if found["log_is"].shape != (PNP_COPIES,) or found["unit"].shape != (UNIT_COPIES,):
+        raise MeasurementError(f"{where} holds {found['log_is'].size} pnp and {found['unit'].size} unit copies, "
+                               f"not {PNP_COPIES} and {UNIT_COPIES}")
+    if not all(np.all(np.isfinite(value)) for value in found.values()) or np.any(found["unit"] <= 0):
+        raise MeasurementError(f"{where} holds a value that is not finite or a unit current that is not positive")
+    return found
+
+
+def joint_spread(nominal, draws, counts):
+    """Mean and covariance of the terms' offsets from the nominal draw, over the mismatch draws.
+
+    The loop's offset and the mirror's ratios come from one run of one instance, so their covariance
+    is taken whole. The buffer, the pnp copies and the unit copies are other instances in other runs,
+    so they enter as independent terms. Pooled copies are measured from the nominal copy, not from
+    each draw's own mean, which would drop the part that the copies of a draw share by chance.
+    """
+    if len(draws) < len(LOOP_TERMS) + 2:
+        raise MeasurementError(f"{len(draws)} draws cannot give the covariance of {len(LOOP_TERMS)} loop terms")
+    base = checked(nominal, "the nominal draw")
+    found = [checked(draw, f"draw {index + 1}") for index, draw in enumerate(draws)]
     vt = float(model_fit.thermal_voltage(TRIM_TEMP))
-    sigma = {name: statistics.stdev(draw[name] for draw in draws)
-             for name in ("vos", "y_ratio", "a_ratio", "b_ratio", "buffer_vos")}
-    # q1 against the 24 units of q2 adds to the loop's offset
-    sigma["pair_vos"] = vt * pnp_sigma * math.sqrt(1 + 1 / counts["q2_units"])
-    sigma["log_is0"] = pnp_sigma
-    for name in ("r1", "rd", "rb", "rma", "rmb"):
-        sigma[f"{name}_scale"] = unit_sigma / math.sqrt(counts[f"{name}_units"])
-    return sigma
+
+    loop = np.array([[draw[name] - base[name] for name in LOOP_TERMS] for draw in found])
+    buffer = np.array([draw["buffer_vos"] - base["buffer_vos"] for draw in found])
+    log_is = np.concatenate([draw["log_is"] - base["log_is"].mean() for draw in found])
+    units = np.concatenate([base["unit"].mean() / draw["unit"] - 1 for draw in found])
+
+    index = {name: position for position, name in enumerate(TERMS)}
+    mean = np.zeros(len(TERMS))
+    covariance = np.zeros((len(TERMS), len(TERMS)))
+    loop_index = [index[name] for name in LOOP_TERMS]
+    mean[loop_index] = loop.mean(axis=0)
+    covariance[np.ix_(loop_index, loop_index)] = np.cov(loop, rowvar=False, ddof=1)
+    mean[index["buffer_vos"]] = buffer.mean()
+    covariance[index["buffer_vos"], index["buffer_vos"]] = buffer.var(ddof=1)
+
+    # q1 against the mean of q2's units adds to the loop's offset, and q3 is one unit of its own
+    pnp_variance = log_is.var(ddof=1)
+    covariance[index["pair_vos"], index["pair_vos"]] = vt ** 2 * pnp_variance * (1 + 1 / counts["q2_units"])
+    mean[index["log_is0"]] = log_is.mean()
+    covariance[index["log_is0"], index["log_is0"]] = pnp_variance
+    for name in SCALES:
+        mean[index[f"{name}_scale"]] = units.mean()
+        covariance[index[f"{name}_scale"], index[f"{name}_scale"]] = units.var(ddof=1) / counts[f"{name}_units"]
+
+    if np.any(np.diag(covariance) <= 0):
+        flat = [name for name, value in zip(TERMS, np.diag(covariance)) if value <= 0]
+        raise MeasurementError(f"the mismatch draws do not move {', '.join(flat)}")
+    return mean, covariance
 
 
-def model_samples(nominal, sigma, samples=MODEL_SAMPLES, seed=MODEL_SEED):
-    rng = np.random.default_rng(seed)
+def correlations(covariance, names):
+    index = [TERMS.index(name) for name in names]
+    part = covariance[np.ix_(index, index)]
+    scale = np.sqrt(np.diag(part))
+    return part / np.outer(scale, scale)
+
+
+def chi_square_probability(x, degrees):
+    """Lower tail of chi-square at X, from the series of the regularized incomplete gamma function."""
+    if x <= 0:
+        return 0.0
+    shape, half = degrees / 2, x / 2
+    term = total = 1 / shape
+    for count in range(1, 10000):
+        term *= half / (shape + count)
+        total += term
+        if term < total * 1e-15:
+            break
+    return math.exp(shape * math.log(half) - half - math.lgamma(shape)) * total
+
+
+def chi_square_quantile(probability, degrees):
+    low, high = 0.0, degrees + 40 * math.sqrt(degrees) + 40
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if chi_square_probability(middle, degrees) < probability else (low, middle)
+    return (low + high) / 2
+
+
+def sigma_interval(draws, level=LEVEL):
+    """Factors that bound a sigma taken from DRAWS normal draws, two-sided at LEVEL."""
+    if draws < 2:
+        raise MeasurementError("a sigma needs at least two draws")
+    degrees = draws - 1
+    tail = (1 - level) / 2
+    return (math.sqrt(degrees / chi_square_quantile(1 - tail, degrees)),
+            math.sqrt(degrees / chi_square_quantile(tail, degrees)))
+
+
+def joint_offsets(mean, covariance, samples=MODEL_SAMPLES, seed=MODEL_SEED, scale=1.0):
+    """Offsets of the terms for every sample, drawn from one multivariate normal; SCALE widens it about its mean."""
+    try:
+        factor = np.linalg.cholesky(covariance)
+    except np.linalg.LinAlgError:
+        raise MeasurementError("the terms' covariance is not positive definite") from None
+    normal = np.random.default_rng(seed).standard_normal((samples, len(mean)))
+    return mean + scale * normal @ factor.T
+
+
+def only(offsets, group):
+    """The offsets with every term outside GROUP set to zero."""
+    kept = np.array([name in GROUPS[group] for name in TERMS])
+    return np.where(kept, offsets, 0.0)
+
+
+def model_samples(nominal, offsets):
     cards = []
-    for _ in range(samples):
+    for row in offsets:
+        term = dict(zip(TERMS, row))
         card = dict(nominal)
-        card["vos0"] = nominal["vos0"] + sigma["vos"] * rng.standard_normal() + sigma["pair_vos"] * rng.standard_normal()
+        card["vos0"] = nominal["vos0"] + term["vos"] + term["pair_vos"]
         for name in ("y_ratio", "a_ratio", "b_ratio", "buffer_vos"):
-            card[f"{name}0"] = nominal[f"{name}0"] + sigma[name] * rng.standard_normal()
-        card["is0"] = nominal["is0"] * math.exp(sigma["log_is0"] * rng.standard_normal())
-        for name in ("r1", "rd", "rb", "rma", "rmb"):
-            card[f"{name}_scale"] = 1 + sigma[f"{name}_scale"] * rng.standard_normal()
+            card[f"{name}0"] = nominal[f"{name}0"] + term[name]
+        card["is0"] = nominal["is0"] * math.exp(term["log_is0"])
+        for name in SCALES:
+            card[f"{name}_scale"] = 1 + term[f"{name}_scale"]
         cards.append(card)
     return cards
 
 
-# groups of spreads whose share of VREF's spread before trim is printed
-GROUPS = {"loop_offset": ("vos", "pair_vos"), "mirror_ratios": ("y_ratio", "a_ratio", "b_ratio"),
-          "buffer": ("buffer_vos",),
-          "pnp_resistors": ("log_is0", "r1_scale", "rd_scale", "rb_scale", "rma_scale", "rmb_scale")}
-
-
-def only(sigma, group):
-    """The spreads with every one outside GROUP set to zero."""
-    return {name: (value if name in GROUPS[group] else 0.0) for name, value in sigma.items()}
+def relative_sigma(values):
+    return float(np.std(values, ddof=1) / np.mean(values)) * 100
 
 
 def evaluate(bench, cards):
@@ -188,9 +288,11 @@ def main():
     buffer_run = blocks.buffer(bench, vdd)
     nominal = blocks.fit(values, device_runs, tap_c, loop_run, buffer_run)
 
+    base = sample_blocks(folder, header, netlist, values, vdd)
     draws = [sample_blocks(folder, header, netlist, values, vdd, seed) for seed in BLOCK_SEEDS]
-    sigma = spreads(draws, values["counts"])
-    table = evaluate(bench, model_samples(nominal, sigma))
+    mean, covariance = joint_spread(base, draws, values["counts"])
+    offsets = joint_offsets(mean, covariance)
+    table = evaluate(bench, model_samples(nominal, offsets))
     codes, before, after = trim(table)
 
     with open(Path(folder) / "trim_search.csv", "w", newline="") as stream:
@@ -198,19 +300,34 @@ def main():
         writer.writerow(["sample", "vref_code8_v", "code", "vref_trimmed_v"])
         writer.writerows((index + 1, before[index], int(codes[index]), after[index]) for index in range(len(codes)))
 
+    # the spread at both ends of its interval, drawn from the same normals. After trim the step sets
+    # the sigma, so its two ends can come in either order.
+    bounds = {}
+    for end, factor in zip(("low", "high"), sigma_interval(len(draws))):
+        _, wide_before, wide_after = trim(evaluate(bench, model_samples(
+            nominal, joint_offsets(mean, covariance, scale=factor))))
+        bounds[end] = (relative_sigma(wide_before), relative_sigma(wide_after))
+
     shares = []
     for group in GROUPS:
-        alone = evaluate(bench, model_samples(nominal, only(sigma, group)))[:, 8]
+        alone = evaluate(bench, model_samples(nominal, only(offsets, group)))[:, 8]
         shares.append((f"{group}_sigma_mv", float(np.std(alone, ddof=1)) * 1e3))
 
-    worst = float(np.max(np.abs(after - 1.0))) * 100
-    figures = [("worst_after_trim_pct", worst),
-               ("sigma_before_pct", float(np.std(before, ddof=1) / np.mean(before)) * 100),
-               ("sigma_after_pct", float(np.std(after, ddof=1) / np.mean(after)) * 100),
+    mirror = correlations(covariance, ("y_ratio", "a_ratio", "b_ratio"))[np.triu_indices(3, 1)]
+    sigma = np.sqrt(np.diag(covariance))
+    figures = [("worst_after_trim_pct", float(np.max(np.abs(after - 1.0))) * 100),
+               ("sigma_before_pct", relative_sigma(before)),
+               ("sigma_before_low_pct", bounds["low"][0]), ("sigma_before_high_pct", bounds["high"][0]),
+               ("sigma_after_pct", relative_sigma(after)),
+               ("sigma_after_low_pct", min(bounds["low"][1], bounds["high"][1])),
+               ("sigma_after_high_pct", max(bounds["low"][1], bounds["high"][1])),
                ("mean_before_v", float(np.mean(before))),
                ("lowest_code", int(codes.min())), ("highest_code", int(codes.max())),
-               ("vos_sigma_mv", sigma["vos"] * 1e3), ("buffer_vos_sigma_mv", sigma["buffer_vos"] * 1e3)] + shares
-    return figures
+               ("block_draws", len(draws)),
+               ("vos_sigma_mv", sigma[TERMS.index("vos")] * 1e3),
+               ("buffer_vos_sigma_mv", sigma[TERMS.index("buffer_vos")] * 1e3),
+               ("mirror_correlation_low", float(mirror.min())), ("mirror_correlation_high", float(mirror.max()))]
+    return figures + shares
 
 
 if __name__ == "__main__":

@@ -159,12 +159,13 @@ temperature, the balancing loop with its loads, and the buffer as a follower, an
 parameters to them. It then sweeps the model and the whole reference from -40 to 85 C at the code that
 the transistors choose at 27 C. The largest difference is 0.69 mV at tt, 0.71 mV at slow_cold and
 slow_hot, 0.82 mV at fast_hot and 1.01 mV at fs_hot. The trim search (`signoff sim
-signoff/pawl_bridge.toml trim_search --corner tt`) draws 200 fixed-seed samples of the model, with each
-parameter's spread taken from 16 mismatch draws of the same blocks, and trims each at 27 C. It gives a
-sigma of 0.55% before trim and 0.17% after, with codes 5 to 10 and a largest deviation after trim of
-0.29%. Drawn one group at a time, the spreads give sigmas at VREF of 3.99 mV for the balancing loop's
-offset, 2.97 mV for the buffer, 2.97 mV for the mirror's copy ratios and 0.90 mV for the pnp and
-resistor units together (tt, code 8).
+signoff/pawl_bridge.toml trim_search --corner tt`) runs the same blocks 64 times with mismatch on,
+draws 200 fixed-seed samples of the model from the means and covariance of those draws, and trims each
+at 27 C. It gives a sigma of 0.58% before trim (0.49 to 0.70%, the 95% interval that 64 draws allow)
+and 0.167% after (0.164 to 0.170%), with codes 5 to 10 and a largest deviation after trim of 0.290%.
+Drawn one group at a time, the spreads give sigmas at VREF of 4.89 mV for the balancing loop's offset,
+2.96 mV for the mirror's copy ratios, 2.18 mV for the buffer and 0.92 mV for the pnp and resistor units
+together (tt, code 8).
 
 The planted faults are tests/faults/ota_inputs_swapped.patch (the OTA's inputs swapped, caught by the
 balancing loop's phase margin), tests/faults/string_on_diode_arm.patch (the trim string hung on A
