@@ -414,7 +414,7 @@ Least, typical (tt) and greatest value over the five locked corners, with the co
      - 0.290%
      - 0.291% (slow_cold, slow_hot)
      - reported only
-     - T, trim_search (model)
+     - signoff sim trim_search --corner C (model), with the 64-draw search
    * - mismatch sigma of VREF before trim, 30 seeds at tt (mismatch.vout_v)
      -
      - 0.56%
@@ -840,7 +840,7 @@ transistor column is given only for reference. Its interval is that of 200 sampl
    :header-rows: 1
 
    * - VREF
-     - model, 200 samples (trim_search at tt)
+     - model, 200 samples (signoff sim trim_search --corner tt, core and pair extracted)
      - transistors, 200 seeds (run M, doc/mismatch.csv, earlier circuit)
    * - mean before trim, code 8
      - 1.0004 V
