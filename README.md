@@ -113,8 +113,8 @@ Figures printed beside the rows, from the same runs:
 
 The supply may come up at any rate from 1 us to 10 ms. VREF stays near 0 V (under 15 mV while VDD is
 under 0.8 V) until VDD has passed about 1.50 V and the core is biased, and then rises to its final
-value. The ramps bench (10 pF on VREF, code
-8) gives, as worst over the five corners:
+value. The ramps bench (10 pF on VREF, code 8; `signoff sim signoff/pawl_bridge.toml ramps --corner C`
+at the five corners, core and pair extracted, other leaves schematic) gives, as worst over the corners:
 
 | supply event | overshoot of VREF | settled to 1% |
 |---|---|---|
@@ -128,10 +128,11 @@ value. The ramps bench (10 pF on VREF, code
 A dropout below about 1.44 V is a brown-out. READY falls, the clamp takes VREF to 0 V, and the reference
 starts again when the supply returns, so a load that must not see VREF move should wait for the settling
 time after any dip below that level. A fast collapse to 0 V leaves VREF under 15 mV when the supply
-comes back (startup bench).
+comes back (startup bench, same netlists and corners).
 
 VREF is stable with anything from an open pin to 50 pF outside the macro, and with a load from 10 uA
-sunk to 100 uA sourced. The buffer holds 10.9 pF of MIM on VREF, so the outside load adds to that. At
+sunk to 100 uA sourced (`signoff sim signoff/pawl_bridge.toml buffer_loads --corner C` at the five
+corners, core and pair extracted, other leaves schematic). The buffer holds 10.9 pF of MIM on VREF, so the outside load adds to that. At
 100 pF the margin falls to 44.9 degrees and at 1 nF to 29.7 degrees (fast_hot), so larger loads are not
 recommended. A load step of 0 to 50 uA with 10 pF dips VREF by up to 66 mV, and it recovers to within
 1 mV in 1.7 us.
