@@ -18,7 +18,7 @@ which four matched PMOS sources copy into X, Y and two arms:
 
 A middle arm of RMA (10 units) and RMB (122 units) joins A and B, and its tap P is the bridge's output.
 All units are res_high_po W 1.41 L 44.75, 10.6 kOhm at 27 C. The arm current is 3.9 uA at tt and 27 C
-(the model bench's loop block, run T).
+(the model bench's arm solution from its pnp and resistor runs, model.arm_current_ua at tt).
 
 At 27 C the two arms sit within 10 mV of each other, so P lies near the diode arm's level whatever the
 tap, and the diode arm sets the level. Over temperature A and B move apart, and P follows A plus a share
@@ -705,21 +705,27 @@ Model
 model/pawl_bridge.va is a Verilog-A model of the whole reference with the same seven pins. It holds the
 bridge's equations and no transistor:
 
-- the PTAT current, nf Vt ln(24 / y_ratio) less the balancing loop's offset, over R1
+- the PTAT current, nf Vt ln(24 / y_ratio) less the OTA's offset, over R1, with an emission coefficient
+  nf + nf1 dT + nf2 dT^2 that follows temperature
 - the copies of that current into the diode arm and the resistor arm, through the mirror's ratios
 - Q3 as a diode whose saturation current follows is0, xti and eg, and RD, RB, RMA and RMB as counts of a
   res_high_po unit with a quadratic temperature coefficient
 - the trim string as a divider whose tap is selected by the four code pins, each compared with VDD / 2,
-  with its load on P, its source resistance and the capacitor on TAP
+  with its load on P, its Thevenin resistance and one capacitance on TAP for CF, the string and the tree
 - the buffer as a follower with an offset
+- the supply: the OTA's offset, the mirror's ratios and the buffer's offset each move with V(VDD) - vdd_fit
+  by a slope per volt that is itself quadratic in temperature
 - noise: the input noise of the OTA and of the buffer (white and flicker), the thermal noise of R1, the
   arm resistors and the string, and the shot noise of Q1, Q2 and Q3
 
-The balancing loop is ideal, and the model has no supply dependence and no start-up, so it gives no PSRR,
-phase margin or settling. It is compiled by ``make model`` with openvaf into build/osdi/pawl_bridge.osdi.
+The balancing loop is ideal and the model has no start-up, so it gives no phase margin or settling, and
+its supply terms are fitted at DC only. It is compiled by ``make model`` with openvaf into
+build/osdi/pawl_bridge.osdi.
 
-The model bench (pawl/model_bench.py) fits a card at each corner from block runs of the kit's devices
-and the project's cells at that corner, swept from -40 to 85 C in 5 C steps:
+The model bench (pawl/model_bench.py) fits a card at each corner from runs of single blocks at that
+corner, swept from -40 to 85 C in 5 C steps. No block run holds the core together with the OTA, nor the
+start-up. The mirror and OTA runs use the arms' voltages and the current into X that the core gives with
+the fitted pnp and resistors and ideal mirror and OTA terms.
 
 .. list-table::
    :header-rows: 1
@@ -727,92 +733,43 @@ and the project's cells at that corner, swept from -40 to 85 C in 5 C steps:
 
    * - parameters
      - block run
-   * - nf, then is0, xti and eg
-     - one pnp_05v5 unit and 24 units, each fed through res_high_po. nf comes from the difference of their
-       Vbe, and is0, xti and eg from the Vbe of the one unit
+   * - nf, nf1, nf2, then is0, xti and eg
+     - one pnp_05v5 unit and 24 units, each fed through res_high_po. The emission coefficient at each
+       temperature comes from the difference of their Vbe and is fitted as a quadratic, and is0, xti and
+       eg come from the Vbe of the one unit with that coefficient
    * - r0, tc1 and tc2 of the core unit and of the string's step, top and bottom segments
      - each res_high_po segment across the supply
-   * - tap_c
-     - the MIM capacitor on TAP at 100 kHz
-   * - vos, y_ratio, a_ratio, b_ratio, each quadratic in temperature
-     - the balancing loop with the mirror, OTA, start-up, trim and buffer, 0 V sources between the mirror
-       and the core, at the code chosen at 27 C
-   * - buffer_vos, quadratic in temperature
+   * - y_ratio, a_ratio, b_ratio and their supply slopes
+     - pawl_mirror alone, X, Y, A and B held at the arms' voltages, NGATE swept through 10 kOhm at each
+       temperature. The ratios and PBIAS2 are read where the current into X equals the core's
+   * - vos and its supply slope
+     - pawl_ota alone, INP held at X's voltage, INM below it by a swept difference, PBIAS2 from the mirror
+       run, KICK low through 100 kOhm and OUT loaded by the mirror's input device and its source resistor.
+       The offset is the difference at which OUT reaches the mirror's NGATE (a coarse sweep, then a fine
+       one of 5 uV steps around it)
+   * - buffer_vos and its supply slope
      - the buffer as a follower with 10 pF, its input near 1.00 V through 2.2 MOhm
+   * - tap_c
+     - pawl_trim alone at the code chosen at 27 C, P driven, at the corner's temperature. tap_c sets the
+       pole of TAP behind the code's Thevenin resistance to the pole of the run
    * - ota_white, ota_flicker, buffer_white, buffer_flicker
      - the OTA and the buffer as followers, input-referred noise at 10 and 100 kHz
    * - unit counts
      - the instance arrays of xschem/pawl_bridge_core.sch and xschem/pawl_trim.sch
 
-The bench then sweeps the whole reference and the model from -40 to 85 C at the code chosen at 27 C and
-prints the largest difference (model.error_mv), with the spot noise of both at 100 kHz at the corner's
-temperature. From run T:
+Each supply slope is the difference between the runs at the corner's supply and at the other end of the
+supply range, 1.98 V where the corner has 1.62 V and 1.62 V at tt and where it has 1.98 V, over the
+difference of the supplies.
 
-.. list-table::
-   :header-rows: 1
+The bench then sweeps the whole reference and the model from -40 to 85 C at the code chosen at 27 C, at
+the corner's supply and at the other end of the range, and prints the largest difference of each
+(model.error_mv, model.error_other_vdd_mv), with the spot noise of both at 100 kHz at the corner's
+temperature. From ``signoff sim signoff/pawl_bridge.toml model --corner C`` (schematic cells):
 
-   * - corner
-     - error_mv (model)
-     - noise, transistors
-     - noise, model
-     - eg (eV)
-     - xti
-     - nf
-     - vos0 (mV)
-     - buffer_vos0 (mV)
-   * - tt
-     - 0.69 mV
-     - 135.7 nV/rtHz
-     - 154.7 nV/rtHz
-     - 1.110
-     - 5.59
-     - 1.013
-     - 0.225
-     - 0.671
-   * - slow_cold
-     - 0.71 mV
-     - 103.1 nV/rtHz
-     - 126.1 nV/rtHz
-     - 1.111
-     - 5.58
-     - 1.013
-     - 0.205
-     - 0.615
-   * - slow_hot
-     - 0.71 mV
-     - 129.1 nV/rtHz
-     - 160.5 nV/rtHz
-     - 1.111
-     - 5.58
-     - 1.013
-     - 0.205
-     - 0.615
-   * - fast_hot
-     - 0.82 mV
-     - 172.8 nV/rtHz
-     - 184.0 nV/rtHz
-     - 1.110
-     - 5.59
-     - 1.014
-     - 0.250
-     - 0.737
-   * - fs_hot
-     - 1.01 mV
-     - 168.5 nV/rtHz
-     - 187.5 nV/rtHz
-     - 1.112
-     - 5.56
-     - 1.013
-     - 0.296
-     - 0.711
+FIGURES_TABLE
 
-The model reads 0.3 to 0.8 mV high at -40 C, 0.6 to 1.0 mV low at 85 C and within 0.4 mV at 27 C, so its
-VREF falls more from -40 to 85 C than the transistors' does (datasheet_drift.png). The block runs set
-their own temperature, so slow_cold and slow_hot share one card and differ only in noise.
-
-The model's spot noise is 6 to 24% above the transistors'. Its balancing loop is ideal, so the OTA's
-noise reaches VREF without the roll-off that the real loop, crossing over at 106 to 174 kHz
-(ota_loop.ugf_hz), gives it near 100 kHz.
+The model's spot noise is within MODEL_NOISE_RANGE of the transistors'. It holds no noise of the mirror's
+sources or of PBIAS.
 
 Trim search
 -----------

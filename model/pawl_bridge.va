@@ -13,6 +13,8 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     parameter real xti = 3.0;
     parameter real eg = 1.12;
     parameter real nf = 1.0 from (0:inf);
+    parameter real nf1 = 0.0;
+    parameter real nf2 = 0.0;
 
     // res_high_po: core unit, string step, string top and one bottom segment
     parameter real unit_r0 = 10.6e3 from (0:inf);
@@ -45,26 +47,46 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     parameter integer steps = 15;
     parameter integer bottom_segments = 4;
 
-    // balancing loop: V(X) - V(Y), and the currents into Y, A and B over that into X
+    // supply at which the terms below were fitted; each *_vdd term is a slope per volt from it
+    parameter real vdd_fit = 1.8 from (0:inf);
+
+    // OTA: V(X) - V(Y) at the output that sets the mirror's current
     parameter real vos0 = 0.0;
     parameter real vos1 = 0.0;
     parameter real vos2 = 0.0;
+    parameter real vos_vdd0 = 0.0;
+    parameter real vos_vdd1 = 0.0;
+    parameter real vos_vdd2 = 0.0;
+
+    // mirror: the currents into Y, A and B over that into X
     parameter real y_ratio0 = 1.0;
     parameter real y_ratio1 = 0.0;
     parameter real y_ratio2 = 0.0;
+    parameter real y_ratio_vdd0 = 0.0;
+    parameter real y_ratio_vdd1 = 0.0;
+    parameter real y_ratio_vdd2 = 0.0;
     parameter real a_ratio0 = 1.0;
     parameter real a_ratio1 = 0.0;
     parameter real a_ratio2 = 0.0;
+    parameter real a_ratio_vdd0 = 0.0;
+    parameter real a_ratio_vdd1 = 0.0;
+    parameter real a_ratio_vdd2 = 0.0;
     parameter real b_ratio0 = 1.0;
     parameter real b_ratio1 = 0.0;
     parameter real b_ratio2 = 0.0;
+    parameter real b_ratio_vdd0 = 0.0;
+    parameter real b_ratio_vdd1 = 0.0;
+    parameter real b_ratio_vdd2 = 0.0;
 
     // buffer: VREF - TAP
     parameter real buffer_vos0 = 0.0;
     parameter real buffer_vos1 = 0.0;
     parameter real buffer_vos2 = 0.0;
+    parameter real buffer_vos_vdd0 = 0.0;
+    parameter real buffer_vos_vdd1 = 0.0;
+    parameter real buffer_vos_vdd2 = 0.0;
 
-    // tap filter
+    // tap filter: the string's, the tree's and CF's capacitance as one, behind the code's Thevenin resistance
     parameter real tap_c = 2e-12 from [0:inf);
 
     // input noise densities in V^2/Hz: white, and flicker at 1 Hz
@@ -73,7 +95,7 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     parameter real buffer_white = 0.0 from [0:inf);
     parameter real buffer_flicker = 0.0 from [0:inf);
 
-    real t, dt, vt, is_t, unit_r, step_r, top_r, bottom_r;
+    real t, dt, dv, vt, nf_t, is_t, unit_r, step_r, top_r, bottom_r;
     real r1, rd, rb, rma, rmb, string_r, below_r, above_r, thevenin_r;
     real vos, y_ratio, a_ratio, b_ratio, buffer_vos;
     real i_x, i_a, i_b, code, supply_half;
@@ -81,11 +103,13 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     analog begin
         t = $temperature;
         dt = t - (tnom + `P_CELSIUS0);
+        dv = V(VDD, VSS) - vdd_fit;
         vt = $vt;
 
-        // saturation current of one unit
-        is_t = is0 * pow(t / (tnom + `P_CELSIUS0), xti / nf)
-               * exp(eg / (nf * vt) * (t / (tnom + `P_CELSIUS0) - 1.0));
+        // saturation current of one unit, with an emission coefficient that follows temperature
+        nf_t = nf + nf1 * dt + nf2 * dt * dt;
+        is_t = is0 * pow(t / (tnom + `P_CELSIUS0), xti / nf_t)
+               * exp(eg / (nf_t * vt) * (t / (tnom + `P_CELSIUS0) - 1.0));
 
         unit_r = unit_r0 * (1.0 + unit_tc1 * dt + unit_tc2 * dt * dt);
         step_r = step_r0 * (1.0 + step_tc1 * dt + step_tc2 * dt * dt);
@@ -97,18 +121,22 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
         rma = rma_scale * rma_units * unit_r;
         rmb = rmb_scale * rmb_units * unit_r;
 
-        vos = vos0 + vos1 * dt + vos2 * dt * dt;
-        y_ratio = y_ratio0 + y_ratio1 * dt + y_ratio2 * dt * dt;
-        a_ratio = a_ratio0 + a_ratio1 * dt + a_ratio2 * dt * dt;
-        b_ratio = b_ratio0 + b_ratio1 * dt + b_ratio2 * dt * dt;
-        buffer_vos = buffer_vos0 + buffer_vos1 * dt + buffer_vos2 * dt * dt;
+        vos = vos0 + vos1 * dt + vos2 * dt * dt + (vos_vdd0 + vos_vdd1 * dt + vos_vdd2 * dt * dt) * dv;
+        y_ratio = y_ratio0 + y_ratio1 * dt + y_ratio2 * dt * dt
+                  + (y_ratio_vdd0 + y_ratio_vdd1 * dt + y_ratio_vdd2 * dt * dt) * dv;
+        a_ratio = a_ratio0 + a_ratio1 * dt + a_ratio2 * dt * dt
+                  + (a_ratio_vdd0 + a_ratio_vdd1 * dt + a_ratio_vdd2 * dt * dt) * dv;
+        b_ratio = b_ratio0 + b_ratio1 * dt + b_ratio2 * dt * dt
+                  + (b_ratio_vdd0 + b_ratio_vdd1 * dt + b_ratio_vdd2 * dt * dt) * dv;
+        buffer_vos = buffer_vos0 + buffer_vos1 * dt + buffer_vos2 * dt * dt
+                     + (buffer_vos_vdd0 + buffer_vos_vdd1 * dt + buffer_vos_vdd2 * dt * dt) * dv;
 
         // ptat current: Vbe(X) - Vbe(Y) - I(Y) R1 equals the loop's offset
         V(ota_noise) <+ white_noise(ota_white, "ota") + flicker_noise(ota_flicker, 1.0, "ota");
-        i_x = (nf * vt * ln(q2_units / y_ratio) - vos - V(ota_noise) - V(core_noise)) / (y_ratio * r1);
+        i_x = (nf_t * vt * ln(q2_units / y_ratio) - vos - V(ota_noise) - V(core_noise)) / (y_ratio * r1);
 
         // r1's thermal noise and the shot noise of q1 and q2, at the loop's input
-        V(core_noise) <+ white_noise(4.0 * `P_K * t * r1 + 4.0 * `P_Q * nf * nf * vt * vt / abs(i_x), "core");
+        V(core_noise) <+ white_noise(4.0 * `P_K * t * r1 + 4.0 * `P_Q * nf_t * nf_t * vt * vt / abs(i_x), "core");
         i_a = a_ratio * i_x;
         i_b = b_ratio * i_x;
 
@@ -116,7 +144,7 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
         I(VSS, a) <+ i_a;
         I(VSS, b) <+ i_b;
         I(a, ae) <+ V(a, ae) / rd + white_noise(4.0 * `P_K * t / rd, "rd");
-        I(ae, VSS) <+ is_t * (limexp(V(ae, VSS) / (nf * vt)) - 1.0);
+        I(ae, VSS) <+ is_t * (limexp(V(ae, VSS) / (nf_t * vt)) - 1.0);
         I(ae, VSS) <+ white_noise(2.0 * `P_Q * abs(i_a), "q3");
         I(a, p) <+ V(a, p) / rma + white_noise(4.0 * `P_K * t / rma, "rma");
         I(p, b) <+ V(p, b) / rmb + white_noise(4.0 * `P_K * t / rmb, "rmb");

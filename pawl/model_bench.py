@@ -1,7 +1,9 @@
 """Model bench: block runs at the corner, the fit of model/pawl_bridge.va, and its agreement with the transistors.
 
 signoff runs this once a corner as the command of the bench "model". Every run is made here, in
-$SIGNOFF_DIR, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; nothing is read from an earlier run.
+$SIGNOFF_DIR, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; nothing is read from an earlier run. Each
+parameter comes from a run of one block (pnp units and resistor segments, the mirror, the OTA, the
+buffer, the trim string); only the comparison runs hold the whole reference.
 """
 
 import csv
@@ -22,6 +24,12 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build/osdi/pawl_bridge.osdi"
 SWEEP = "dc temp -40 85 5"
 SAVE = "set wr_singlescale\nset wr_vecnames\n"
+CELSIUS = np.arange(-40.0, 86.0, 5.0)
+SUPPLY_RANGE = (1.62, 1.98)
+NGATE_SWEEP = "dc vngate 0.4 1.6 0.002"
+OTA_COARSE = "dc vdiff -0.01 0.01 0.0001"
+OTA_FINE_SPAN = 150e-6
+OTA_FINE_STEP = 5e-6
 
 # pnp bias resistor of the block run, res_high_po W 1.41: about 4 uA at 1.8 V
 PNP_BIAS_L = 1230
@@ -110,6 +118,16 @@ def corner_vdd():
         raise MeasurementError("SIGNOFF_VDD must be set to the corner's supply") from None
 
 
+def other_vdd(vdd):
+    """The other end of the supply range from the corner's supply."""
+    low, high = SUPPLY_RANGE
+    if abs(vdd - low) < 1e-6:
+        return high
+    if abs(vdd - high) < 1e-6:
+        return low
+    return low if vdd >= 0.5 * (low + high) - 1e-6 else high
+
+
 def trim_sources(code):
     bits = " ".join(f"bit{bit}='floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})'" for bit in range(4))
     lines = [f".param code={code}", f".param {bits}", "vsupply supply 0 {vdd}", "rsupply supply vdd 2"]
@@ -142,22 +160,15 @@ xtop top 0 0 {res} W={values['string_w']} L={values['top_l']} mult=1 m=1
 vbottom vdd bottom 0
 xbottom bottom 0 0 {res} W={values['string_w']} L={values['bottom_l']} mult=1 m=1
 
-* tap capacitor
-vcap cap 0 dc 0 ac 1
-xcap cap 0 sky130_fd_pr__cap_mim_m3_1 W={values['mim_w']} L={values['mim_l']} MF=1 m={values['mim_units']}
-
 .control
 {SWEEP}
 {SAVE}wrdata devices.data v(q1) v(q2) i(vq1) i(vq2) i(vcore) i(vstep) i(vtop) i(vbottom) v(vdd)
-ac lin 1 100k 100k
-let tap_c = abs(imag(i(vcap))) / (2 * pi * 100e3)
-print tap_c
 .endc"""
-    log = bench.run("devices", "pawl-bridge model block: pnp units, res_high_po segments and the tap capacitor", body)
-    return bench.data("devices.data"), printed(log, "tap_c")
+    bench.run("devices", "pawl-bridge model block: pnp units and res_high_po segments", body)
+    return bench.data("devices.data")
 
 
-def reference(bench):
+def reference(bench, other):
     body = f"""{trim_sources(8)}
 .include {ROOT / 'spice/pawl_bridge.spice'}
 xdut vdd 0 trim0 trim1 trim2 trim3 vref pawl_bridge
@@ -175,45 +186,175 @@ print code_27c
 {SAVE}wrdata reference.data v(vref)
 
 {spot_noise("noise_nv")}
+
+* the same code at the other end of the supply range
+alterparam vdd = {other}
+reset
+{SWEEP}
+wrdata reference_other.data v(vref)
 .endc"""
     log = bench.run("reference", "pawl-bridge model bench: the whole reference at the code chosen at 27 C", body,
                     ota=False)
-    return bench.data("reference.data"), int(printed(log, "code_27c")), printed(log, "noise_nv")
+    return (bench.data("reference.data"), bench.data("reference_other.data"), int(printed(log, "code_27c")),
+            printed(log, "noise_nv"))
 
 
-def loop_body(code):
-    return f"""{trim_sources(code)}
+def arms(parameters, celsius):
+    """Voltages of X, A and B and the current into X that the core gives with ideal mirror and OTA terms."""
+    dt = celsius - model_fit.TNOM
+    vt = model_fit.thermal_voltage(celsius)
+    nf = model_fit.polynomial(celsius, (parameters["nf"], parameters["nf1"], parameters["nf2"]))
+    ratio = (celsius + model_fit.KELVIN) / (model_fit.TNOM + model_fit.KELVIN)
+    saturation = (parameters["is0"] * ratio ** (parameters["xti"] / nf)
+                  * np.exp(parameters["eg"] / (nf * vt) * (ratio - 1)))
 
-* the balancing loop and its loads, with 0 V sources between the mirror and the core
-xcore xc yc ac bc p 0 pawl_bridge_core
-xmirror vdd 0 ngate pbias xm ym am bm nbias pbias2 pawl_mirror
-vix xm xc 0
-viy ym yc 0
-via am ac 0
-vib bm bc 0
-xota vdd 0 pbias2 xc yc ngate kick pawl_ota
-xstartup vdd 0 pbias nbias p ngate ready kick pawl_startup
+    def ohms(name):
+        return parameters[f"{name}_r0"] * (1 + parameters[f"{name}_tc1"] * dt + parameters[f"{name}_tc2"] * dt ** 2)
+
+    unit = ohms("unit")
+    r1, rd, rb, rma, rmb = (parameters[f"{name}_units"] * unit for name in ("r1", "rd", "rb", "rma", "rmb"))
+    string = (parameters["bottom_segments"] * ohms("bottom") + parameters["steps"] * ohms("step") + ohms("top"))
+    current = nf * vt * np.log(parameters["q2_units"]) / r1
+    x = nf * vt * np.log(current / saturation)
+
+    def linear(a):
+        # P and B from A: the middle arm, the string's load and the resistor arm fed with the current
+        g11 = 1 / rma + 1 / rmb + 1 / string
+        g22 = 1 / rmb + 1 / rb
+        g12 = -1 / rmb
+        rhs1, rhs2 = a / rma, current
+        det = g11 * g22 - g12 * g12
+        return (rhs1 * g22 - g12 * rhs2) / det, (g11 * rhs2 - g12 * rhs1) / det
+
+    def bisect(function, low, high):
+        for _ in range(80):
+            middle = 0.5 * (low + high)
+            positive = function(middle) > 0
+            high = np.where(positive, middle, high)
+            low = np.where(positive, low, middle)
+        return 0.5 * (low + high)
+
+    def emitter(a):
+        return bisect(lambda e: saturation * (np.exp(e / (nf * vt)) - 1) - (a - e) / rd, np.zeros_like(a), a)
+
+    def excess(a):
+        p, _ = linear(a)
+        return (a - emitter(a)) / rd + (a - p) / rma - current
+
+    a = bisect(excess, np.zeros_like(x), np.full_like(x, 1.7))
+    _, b = linear(a)
+    return {"x": x, "a": a, "b": b, "current": current}
+
+
+def mirror(bench, arm, vdd, name):
+    """The mirror alone, its drains held at the arms' voltages, NGATE swept at each temperature."""
+    lines = [f"vsupply vdd 0 {vdd}",
+             "xmirror vdd 0 ngate pbias x y a b nbias pbias2 pawl_mirror",
+             "* NGATE through about the OTA's output resistance",
+             "vngate drive 0 0.8", "rngate drive ngate 10k",
+             "vhx x 0 0", "vhy y 0 0", "vha a 0 0", "vhb b 0 0", "", ".control", SAVE.strip()]
+    for index, celsius in enumerate(CELSIUS):
+        lines += [f"option temp={celsius:g}",
+                  f"alter vhx dc = {arm['x'][index]:.6f}", f"alter vhy dc = {arm['x'][index]:.6f}",
+                  f"alter vha dc = {arm['a'][index]:.6f}", f"alter vhb dc = {arm['b'][index]:.6f}",
+                  NGATE_SWEEP,
+                  f"wrdata {name}_{index}.data i(vhx) i(vhy) i(vha) i(vhb) v(pbias2)"]
+    lines.append(".endc")
+    bench.run(name, "pawl-bridge model block: the mirror alone with its drains held at the arms' voltages",
+              "\n".join(lines))
+
+    found = {key: [] for key in ("ngate", "y_ratio", "a_ratio", "b_ratio", "pbias2")}
+    for index in range(len(CELSIUS)):
+        run = bench.data(f"{name}_{index}.data")
+        vectors = run.vectors
+        ngate = model_fit.crossing(run.scale, vectors["i(vhx)"], arm["current"][index])
+
+        def at(vector):
+            return float(np.interp(ngate, run.scale, vector))
+
+        current = at(vectors["i(vhx)"])
+        found["ngate"].append(ngate)
+        found["y_ratio"].append(at(vectors["i(vhy)"]) / current)
+        found["a_ratio"].append(at(vectors["i(vha)"]) / current)
+        found["b_ratio"].append(at(vectors["i(vhb)"]) / current)
+        found["pbias2"].append(at(vectors["v(pbias2)"]))
+    return {key: np.array(value) for key, value in found.items()}
+
+
+def ota_sweeps(bench, arm, bias, vdd, name, sweeps):
+    lines = [f"vsupply vdd 0 {vdd}",
+             "xota vdd 0 pbias2 inp inm out kick pawl_ota",
+             "vpbias2 pbias2_held 0 1", "rpbias2 pbias2_held pbias2 10k",
+             "vinp inp 0 0.6", "vdiff inp inm 0",
+             "* KICK low, as the start-up leaves it",
+             "rkick kick 0 100k",
+             "* the mirror's input device and its source resistor on OUT",
+             f"xload pbias out ns 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 {JUNCTIONS} mult=1 m=1",
+             "xrs 0 ns 0 sky130_fd_pr__res_high_po W=1.41 L=435 mult=1 m=1",
+             f"vpbias pbias 0 {vdd - 0.75:.3f}", "cwngate out 0 20f", "", ".control", SAVE.strip()]
+    for index, celsius in enumerate(CELSIUS):
+        lines += [f"option temp={celsius:g}",
+                  f"alter vinp dc = {arm['x'][index]:.6f}", f"alter vpbias2 dc = {bias['pbias2'][index]:.6f}",
+                  sweeps[index], f"wrdata {name}_{index}.data v(out)"]
+    lines.append(".endc")
+    bench.run(name, "pawl-bridge model block: the OTA alone with its loads", "\n".join(lines))
+    return [bench.data(f"{name}_{index}.data") for index in range(len(CELSIUS))]
+
+
+def ota(bench, arm, bias, vdd, name):
+    """The OTA alone: X held, V(X) - V(Y) swept, PBIAS2 from the mirror run, NGATE's own load on OUT.
+
+    A coarse sweep finds where OUT reaches the mirror's NGATE and a fine one around it gives the offset
+    and the gain, because one fine sweep over the whole range takes minutes a supply.
+    """
+    coarse = ota_sweeps(bench, arm, bias, vdd, f"{name}_coarse", [OTA_COARSE] * len(CELSIUS))
+    guesses = [model_fit.crossing(run.scale, run.vector("v(out)"), bias["ngate"][index])
+               for index, run in enumerate(coarse)]
+    fine = ota_sweeps(bench, arm, bias, vdd, name,
+                      [f"dc vdiff {guess - OTA_FINE_SPAN:.7f} {guess + OTA_FINE_SPAN:.7f} {OTA_FINE_STEP:g}"
+                       for guess in guesses])
+    offsets, gains = [], []
+    for index, run in enumerate(fine):
+        out = run.vector("v(out)")
+        offset = model_fit.crossing(run.scale, out, bias["ngate"][index])
+        offsets.append(offset)
+        gains.append(model_fit.slope_at(run.scale, out, offset))
+    return np.array(offsets), np.array(gains)
+
+
+def tap_filter(bench, values, parameters, code, p_volts):
+    """pawl_trim alone at the code, P driven, TAP's pole; the Thevenin resistance from the fitted segments."""
+    body = f"""{trim_sources(code)}
+vp p 0 dc {p_volts:.4f} ac 1
 xtrim vdd 0 p trim0 trim1 trim2 trim3 tap pawl_trim
-xbuffer vdd 0 nbias tap vref vref ready pawl_buffer
-cload vref 0 10p"""
-
-
-def loop(bench, code):
-    body = loop_body(code) + f"""
+cwtap tap 0 8f
 
 .control
-{SWEEP}
-{SAVE}wrdata loop.data v(xc) v(yc) i(vix) i(viy) i(via) i(vib)
+ac dec 40 1k 10meg
+{SAVE}wrdata tap.data vm(tap)
 .endc"""
-    bench.run("loop", "pawl-bridge model block: the balancing loop, its offset and its mirror ratios", body)
-    return bench.data("loop.data")
+    bench.run("tap", "pawl-bridge model block: the trim string and tree, TAP's filter", body)
+    run = bench.data("tap.data")
+    magnitude = run.vector("vm(tap)")
+    pole = math.exp(model_fit.crossing(np.log(run.scale), -magnitude, -magnitude[0] / math.sqrt(2)))
+
+    temperature = float(os.environ.get("SIGNOFF_TEMP", model_fit.TNOM))
+    dt = temperature - model_fit.TNOM
+
+    def ohms(name):
+        return parameters[f"{name}_r0"] * (1 + parameters[f"{name}_tc1"] * dt + parameters[f"{name}_tc2"] * dt ** 2)
+
+    below = values["counts"]["bottom_segments"] * ohms("bottom") + code * ohms("step")
+    string = below + (values["counts"]["steps"] - code) * ohms("step") + ohms("top")
+    thevenin = below * (string - below) / string
+    return 1 / (2 * math.pi * pole * thevenin), pole
 
 
 def buffer_body(vdd):
     bottom = BUFFER_SOURCE_OHMS * vdd / (vdd - 1.0)
     top = BUFFER_SOURCE_OHMS * vdd
     length = {name: ohms / STRING_OHMS_PER_UM for name, ohms in (("top", top), ("bottom", bottom))}
-    body = f"""vsupply vdd 0 {{vdd}}
+    body = f"""vsupply vdd 0 {vdd}
 
 * NBIAS from one mirror unit into the buffer's bias diode, as in pawl_mirror
 xmb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=64 nf=8 {JUNCTIONS} mult=1 m=1
@@ -229,15 +370,16 @@ cload out 0 10p"""
     return body
 
 
-def buffer(bench, vdd):
+def buffer(bench, vdd, name="buffer"):
     body = buffer_body(vdd) + f"""
 
 .control
 {SWEEP}
-{SAVE}wrdata buffer.data v(out) v(in)
+{SAVE}wrdata {name}.data v(out) v(in)
 .endc"""
-    bench.run("buffer", "pawl-bridge model block: the buffer as a follower with 10 pF", body)
-    return bench.data("buffer.data")
+    bench.run(name, "pawl-bridge model block: the buffer as a follower with 10 pF", body)
+    run = bench.data(f"{name}.data")
+    return run.vectors["v(out)"] - run.vectors["v(in)"]
 
 
 def noise_at(bench, name, body, instance):
@@ -282,39 +424,58 @@ def buffer_noise(bench, vdd):
     return noise_at(bench, "buffer", body, "xbuffer")
 
 
-def fit(values, device_runs, tap_c, loop_run, buffer_run):
+def device_fit(values, device_runs):
+    """pnp and res_high_po parameters from the devices run."""
     celsius = device_runs.scale
     vectors = device_runs.vectors
     vdd = vectors["v(vdd)"]
     i1, i2 = vectors["i(vq1)"], vectors["i(vq2)"]
-    nf = model_fit.emission(celsius, vectors["v(q1)"] - vectors["v(q2)"], i1 / i2, 24)
+    units = values["counts"]["q2_units"]
+    emission = model_fit.emission_over_temperature(celsius, vectors["v(q1)"] - vectors["v(q2)"], i1 / i2, units)
+    nf = model_fit.polynomial(celsius, emission)
     is0, xti, eg = model_fit.saturation(celsius, i1, vectors["v(q1)"], nf)
-    parameters = {"is0": is0, "xti": xti, "eg": eg, "nf": nf, "tap_c": tap_c}
-
+    parameters = {"is0": is0, "xti": xti, "eg": eg, "nf": emission[0], "nf1": emission[1], "nf2": emission[2]}
     for name, ammeter in (("unit", "i(vcore)"), ("step", "i(vstep)"), ("top", "i(vtop)"), ("bottom", "i(vbottom)")):
         r0, tc1, tc2 = model_fit.resistor(celsius, vdd / vectors[ammeter])
         parameters.update({f"{name}_r0": r0, f"{name}_tc1": tc1, f"{name}_tc2": tc2})
-
-    loop = loop_run.vectors
-    terms = {
-        "vos": loop["v(xc)"] - loop["v(yc)"],
-        "y_ratio": loop["i(viy)"] / loop["i(vix)"],
-        "a_ratio": loop["i(via)"] / loop["i(vix)"],
-        "b_ratio": loop["i(vib)"] / loop["i(vix)"],
-    }
-    for name, values_over_t in terms.items():
-        for order, value in enumerate(model_fit.quadratic(loop_run.scale, values_over_t)):
-            parameters[f"{name}{order}"] = value
-
-    offset = buffer_run.vectors["v(out)"] - buffer_run.vectors["v(in)"]
-    for order, value in enumerate(model_fit.quadratic(buffer_run.scale, offset)):
-        parameters[f"buffer_vos{order}"] = value
-
     parameters.update(values["counts"])
     return parameters
 
 
-def model(bench, parameters, code):
+def term_fit(parameters, name, corner, other, vdd, other_volts):
+    """A term's quadratic in temperature at the corner's supply, and that of its slope per volt."""
+    for order, value in enumerate(model_fit.quadratic(CELSIUS, corner)):
+        parameters[f"{name}{order}"] = value
+    slope = (np.asarray(other) - np.asarray(corner)) / (other_volts - vdd)
+    for order, value in enumerate(model_fit.quadratic(CELSIUS, slope)):
+        parameters[f"{name}_vdd{order}"] = value
+
+
+def block_fit(bench, values, vdd):
+    """Every parameter but the tap's filter and the noise, from runs of single blocks at both supply ends."""
+    device_runs = devices(bench, values)
+    if not np.allclose(device_runs.scale, CELSIUS):
+        raise MeasurementError("the devices run was swept over other temperatures than the blocks")
+    parameters = device_fit(values, device_runs)
+    parameters["vdd_fit"] = vdd
+    other_volts = other_vdd(vdd)
+    arm = arms(parameters, CELSIUS)
+
+    mirror_runs = {volts: mirror(bench, arm, volts, name) for volts, name in ((vdd, "mirror"),
+                                                                             (other_volts, "mirror_other"))}
+    ota_runs = {volts: ota(bench, arm, mirror_runs[volts], volts, name)
+                for volts, name in ((vdd, "ota"), (other_volts, "ota_other"))}
+    buffer_runs = {volts: buffer(bench, volts, name) for volts, name in ((vdd, "buffer"),
+                                                                         (other_volts, "buffer_other"))}
+    for name in ("y_ratio", "a_ratio", "b_ratio"):
+        term_fit(parameters, name, mirror_runs[vdd][name], mirror_runs[other_volts][name], vdd, other_volts)
+    term_fit(parameters, "vos", ota_runs[vdd][0], ota_runs[other_volts][0], vdd, other_volts)
+    term_fit(parameters, "buffer_vos", buffer_runs[vdd], buffer_runs[other_volts], vdd, other_volts)
+    gain = float(np.interp(model_fit.TNOM, CELSIUS, ota_runs[vdd][1]))
+    return parameters, arm, gain
+
+
+def model(bench, parameters, code, other):
     card = " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
     body = f"""{trim_sources(code)}
 .model bridge pawl_bridge {card}
@@ -327,9 +488,21 @@ set corner_temp = $temp
 {SWEEP}
 {SAVE}wrdata model.data v(vref)
 {spot_noise("model_noise_nv")}
+
+alterparam vdd = {other}
+reset
+{SWEEP}
+wrdata model_other.data v(vref)
 .endc"""
     log = bench.run("model", "pawl-bridge model: model/pawl_bridge.va with the fitted card", body, cells=False)
-    return bench.data("model.data"), printed(log, "model_noise_nv")
+    return bench.data("model.data"), bench.data("model_other.data"), printed(log, "model_noise_nv")
+
+
+def difference(reference_run, model_run):
+    if not np.array_equal(model_run.scale, reference_run.scale):
+        raise MeasurementError("the model and the transistors were swept over different temperatures")
+    return model_fit.largest_difference(reference_run.scale, reference_run.vector("v(vref)"),
+                                        model_run.vector("v(vref)"))
 
 
 def main():
@@ -340,32 +513,38 @@ def main():
     if not OSDI.is_file():
         raise MeasurementError(f"{OSDI} is not built; run make first")
     vdd = corner_vdd()
+    other = other_vdd(vdd)
     bench = Bench(folder, header, netlist)
     values = design()
 
-    device_runs, tap_c = devices(bench, values)
-    reference_run, code, noise = reference(bench)
-    loop_run = loop(bench, code)
-    buffer_run = buffer(bench, vdd)
-    parameters = fit(values, device_runs, tap_c, loop_run, buffer_run)
+    parameters, arm, gain = block_fit(bench, values, vdd)
+    reference_run, reference_other, code, noise = reference(bench, other)
+    corner_index = int(np.argmin(np.abs(CELSIUS - float(os.environ.get("SIGNOFF_TEMP", model_fit.TNOM)))))
+    p_volts = float(arm["b"][corner_index] + (arm["a"][corner_index] - arm["b"][corner_index])
+                    * values["counts"]["rmb_units"] / (values["counts"]["rma_units"] + values["counts"]["rmb_units"]))
+    parameters["tap_c"], pole = tap_filter(bench, values, parameters, code, p_volts)
     parameters["ota_white"], parameters["ota_flicker"] = ota_noise(bench, vdd)
     parameters["buffer_white"], parameters["buffer_flicker"] = buffer_noise(bench, vdd)
-    model_run, model_noise = model(bench, parameters, code)
+    model_run, model_other, model_noise = model(bench, parameters, code, other)
 
-    transistors = reference_run.vectors["v(vref)"]
-    modelled = model_run.vector("v(vref)")
-    if not np.array_equal(model_run.scale, reference_run.scale):
-        raise MeasurementError("the model and the transistors were swept over different temperatures")
-    error = model_fit.largest_difference(reference_run.scale, transistors, modelled)
-
+    error = difference(reference_run, model_run)
+    error_other = difference(reference_other, model_other)
     with open(Path(folder) / "model_sweep.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["temp_c", "vref_extracted_v", "vref_model_v"])
-        writer.writerows(zip(reference_run.scale, transistors, modelled))
+        writer.writerow(["temp_c", "vref_extracted_v", "vref_model_v", "vref_extracted_other_vdd_v",
+                         "vref_model_other_vdd_v"])
+        writer.writerows(zip(reference_run.scale, reference_run.vector("v(vref)"), model_run.vector("v(vref)"),
+                             reference_other.vector("v(vref)"), model_other.vector("v(vref)")))
 
-    figures = [("error_mv", error * 1e3), ("code_27c", code), ("noise_nv", noise), ("model_noise_nv", model_noise),
+    figures = [("error_mv", error * 1e3), ("error_other_vdd_mv", error_other * 1e3), ("other_vdd_v", other),
+               ("code_27c", code), ("arm_current_ua", float(np.interp(model_fit.TNOM, CELSIUS, arm["current"])) * 1e6),
+               ("noise_nv", noise), ("model_noise_nv", model_noise),
+               ("noise_diff_pct", (model_noise - noise) / noise * 100),
                ("eg", parameters["eg"]), ("xti", parameters["xti"]), ("nf", parameters["nf"]),
-               ("vos0_mv", parameters["vos0"] * 1e3), ("buffer_vos0_mv", parameters["buffer_vos0"] * 1e3)]
+               ("nf1_ppm", parameters["nf1"] * 1e6), ("vos0_mv", parameters["vos0"] * 1e3),
+               ("ota_gain_db", 20 * math.log10(abs(gain))), ("y_ratio0", parameters["y_ratio0"]),
+               ("a_ratio0", parameters["a_ratio0"]), ("b_ratio0", parameters["b_ratio0"]),
+               ("buffer_vos0_mv", parameters["buffer_vos0"] * 1e3), ("tap_pole_khz", pole / 1e3)]
     for name, value in figures:
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not finite")

@@ -36,6 +36,11 @@ def resistor(celsius, ohms, tnom=TNOM):
 
 def emission(celsius, delta_vbe, current_ratio, units):
     """Return the emission coefficient from Vbe(1 unit) - Vbe(units) at current_ratio = I1 / I(units)."""
+    ideal, delta_vbe = _emission_terms(celsius, delta_vbe, current_ratio, units)
+    return float(np.dot(ideal, delta_vbe) / np.dot(ideal, ideal))
+
+
+def _emission_terms(celsius, delta_vbe, current_ratio, units):
     celsius, delta_vbe = sweep(celsius, delta_vbe, "temperature", "delta Vbe")
     current_ratio = np.asarray(current_ratio, dtype=float)
     if current_ratio.shape != delta_vbe.shape or np.any(current_ratio <= 0):
@@ -43,19 +48,32 @@ def emission(celsius, delta_vbe, current_ratio, units):
     ideal = thermal_voltage(celsius) * np.log(units * current_ratio)
     if np.any(ideal <= 0):
         raise MeasurementError("the pair gives no positive delta Vbe")
-    return float(np.dot(ideal, delta_vbe) / np.dot(ideal, ideal))
+    return ideal, delta_vbe
+
+
+def emission_over_temperature(celsius, delta_vbe, current_ratio, units, tnom=TNOM):
+    """Return (n0, n1, n2) of nf(T) = n0 + n1 dT + n2 dT^2 from the pair's delta Vbe at each temperature."""
+    ideal, delta_vbe = _emission_terms(celsius, delta_vbe, current_ratio, units)
+    return quadratic(celsius, delta_vbe / ideal, tnom)
+
+
+def polynomial(celsius, coefficients, tnom=TNOM):
+    dt = np.asarray(celsius, dtype=float) - tnom
+    return sum(value * dt ** order for order, value in enumerate(coefficients))
 
 
 def saturation(celsius, current, vbe, nf, tnom=TNOM):
     """Return (is0, xti, eg) of Is(T) = is0 (T/T0)^(xti/nf) exp(eg/(nf Vt) (T/T0 - 1)).
 
-    Vbe = nf Vt ln(I / Is) makes ln(I) - Vbe / (nf Vt) linear in ln(is0), xti and eg.
+    Vbe = nf Vt ln(I / Is) makes ln(I) - Vbe / (nf Vt) linear in ln(is0), xti and eg. nf may be
+    one value or one a temperature.
     """
     celsius, vbe = sweep(celsius, vbe, "temperature", "Vbe")
     current = np.asarray(current, dtype=float)
     if current.shape != vbe.shape or np.any(current <= 0):
         raise MeasurementError("the currents must be positive, one a temperature")
-    if not nf > 0:
+    nf = np.broadcast_to(np.asarray(nf, dtype=float), vbe.shape)
+    if not np.all(nf > 0):
         raise MeasurementError("the emission coefficient must be positive")
     if len(celsius) < 4:
         raise MeasurementError("a saturation current fit needs at least four temperatures")
@@ -69,8 +87,9 @@ def saturation(celsius, current, vbe, nf, tnom=TNOM):
 
 
 def vbe(celsius, current, is0, xti, eg, nf, tnom=TNOM):
-    """Vbe of the fitted junction, as the model computes it."""
+    """Vbe of the fitted junction, as the model computes it; nf may be one value or one a temperature."""
     celsius = np.asarray(celsius, dtype=float)
+    nf = np.asarray(nf, dtype=float)
     ratio = (celsius + KELVIN) / (tnom + KELVIN)
     vt = thermal_voltage(celsius)
     saturation_current = is0 * ratio ** (xti / nf) * np.exp(eg / (nf * vt) * (ratio - 1))
@@ -110,3 +129,22 @@ def device_density(printed_lines, instance):
     if not math.isfinite(total):
         raise MeasurementError(f"the noise of {instance} is not finite")
     return total
+
+
+def crossing(scale, values, target):
+    """Scale at which values pass target, by linear interpolation; they must pass it exactly once."""
+    scale, values = sweep(scale, values, "scale", "values")
+    above = values > target
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if len(changes) != 1:
+        raise MeasurementError(f"the sweep passes {target:.6g} {len(changes)} times, not once")
+    index = changes[0]
+    fraction = (target - values[index]) / (values[index + 1] - values[index])
+    return float(scale[index] + fraction * (scale[index + 1] - scale[index]))
+
+
+def slope_at(scale, values, point):
+    """Slope of values over the scale at point, from the two samples around it."""
+    scale, values = sweep(scale, values, "scale", "values")
+    index = int(np.clip(np.searchsorted(scale, point), 1, len(scale) - 1))
+    return float((values[index] - values[index - 1]) / (scale[index] - scale[index - 1]))

@@ -113,3 +113,29 @@ def test_largest_difference_in_both_orders():
     assert model_fit.largest_difference(scale, second, first) == pytest.approx(0.003)
     with pytest.raises(MeasurementError):
         model_fit.largest_difference(scale, first, second[:2])
+
+
+def test_emission_coefficient_that_follows_temperature():
+    coefficients = (1.012, -2.1e-5, 1.3e-7)
+    nf = model_fit.polynomial(CELSIUS, coefficients)
+    ratio = np.full_like(CELSIUS, 0.93)
+    delta = nf * model_fit.thermal_voltage(CELSIUS) * np.log(24 * ratio)
+    fitted = model_fit.emission_over_temperature(CELSIUS, delta, ratio, 24)
+    assert fitted == pytest.approx(coefficients, rel=1e-6)
+
+
+def test_saturation_current_fit_with_an_emission_coefficient_over_temperature():
+    nf = model_fit.polynomial(CELSIUS, (1.012, -2.1e-5, 1.3e-7))
+    is0, xti, eg = model_fit.saturation(CELSIUS, CURRENT, junction(nf=nf), nf)
+    assert is0 == pytest.approx(IS0, rel=1e-6)
+    assert xti == pytest.approx(XTI, abs=1e-6)
+    assert eg == pytest.approx(EG, abs=1e-8)
+
+
+def test_crossing_of_a_falling_sweep():
+    scale = np.linspace(0.0, 1.0, 11)
+    assert model_fit.crossing(scale, 2.0 - 2.0 * scale, 0.5) == pytest.approx(0.75)
+    with pytest.raises(MeasurementError):
+        model_fit.crossing(scale, 2.0 - 2.0 * scale, 3.0)
+    with pytest.raises(MeasurementError):
+        model_fit.crossing(scale, np.abs(scale - 0.5), 0.2)
