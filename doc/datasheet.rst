@@ -766,10 +766,97 @@ the corner's supply and at the other end of the range, and prints the largest di
 (model.error_mv, model.error_other_vdd_mv), with the spot noise of both at 100 kHz at the corner's
 temperature. From ``signoff sim signoff/pawl_bridge.toml model --corner C`` (schematic cells):
 
-FIGURES_TABLE
+.. list-table::
+   :header-rows: 1
 
-The model's spot noise is within MODEL_NOISE_RANGE of the transistors'. It holds no noise of the mirror's
-sources or of PBIAS.
+   * - corner
+     - other supply (V)
+     - error_mv
+     - error_other_vdd_mv
+     - noise, transistors (nV/rtHz)
+     - noise, model (nV/rtHz)
+     - noise_diff_pct
+     - eg (eV)
+     - xti
+     - nf at 27 C
+     - nf1 (ppm/C)
+     - vos0 (mV)
+     - buffer_vos0 (mV)
+     - tap_pole_khz
+   * - tt
+     - 1.62
+     - 0.16
+     - 0.18
+     - 135.7
+     - 136.5
+     - 0.6
+     - 1.1002
+     - 6.15
+     - 1.0132
+     - 20.9
+     - 0.226
+     - 0.671
+     - 62.9
+   * - slow_cold
+     - 1.98
+     - 0.37
+     - 0.34
+     - 103.1
+     - 108.1
+     - 4.8
+     - 1.1004
+     - 6.12
+     - 1.0130
+     - 15.4
+     - 0.205
+     - 0.615
+     - 50.8
+   * - slow_hot
+     - 1.98
+     - 0.37
+     - 0.34
+     - 129.1
+     - 138.2
+     - 7.1
+     - 1.1004
+     - 6.12
+     - 1.0130
+     - 15.4
+     - 0.205
+     - 0.615
+     - 48.2
+   * - fast_hot
+     - 1.62
+     - 0.26
+     - 0.29
+     - 172.8
+     - 170.6
+     - -1.2
+     - 1.0993
+     - 6.21
+     - 1.0137
+     - 26.2
+     - 0.251
+     - 0.737
+     - 82.9
+   * - fs_hot
+     - 1.98
+     - 0.56
+     - 0.51
+     - 168.5
+     - 168.5
+     - 0.0
+     - 1.1022
+     - 6.14
+     - 1.0132
+     - 22.3
+     - 0.297
+     - 0.711
+     - 80.7
+
+The block runs set their own temperature, so slow_cold and slow_hot share one card and differ only in
+tap_c and noise. The model's spot noise is within -1.2 to 7.1% of the transistors' (model.noise_diff_pct),
+although it holds no noise of the mirror's sources or of PBIAS.
 
 Trim search
 -----------

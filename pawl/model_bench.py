@@ -48,7 +48,6 @@ def design():
     step = schematic.device(trim, "RU", "pawl_trim")
     top = schematic.device(trim, "RTOP", "pawl_trim")
     bottom = schematic.device(trim, "RBOTTOM", "pawl_trim")
-    tap = schematic.device(trim, "CF", "pawl_trim")
     for name in ("R1", "RD", "RB", "RMB"):
         other = schematic.device(core, name, "pawl_bridge_core")
         if (other.number("W"), other.number("L")) != (unit.number("W"), unit.number("L")):
@@ -64,7 +63,6 @@ def design():
         "core_w": unit.number("W"), "core_l": unit.number("L"),
         "string_w": step.number("W"), "step_l": step.number("L"), "top_l": top.number("L"),
         "bottom_l": bottom.number("L"),
-        "mim_w": tap.number("W"), "mim_l": tap.number("L"), "mim_units": tap.count,
         "counts": counts,
     }
 

@@ -139,3 +139,27 @@ def test_crossing_of_a_falling_sweep():
         model_fit.crossing(scale, 2.0 - 2.0 * scale, 3.0)
     with pytest.raises(MeasurementError):
         model_fit.crossing(scale, np.abs(scale - 0.5), 0.2)
+
+
+def test_arm_solution_meets_each_node_of_the_core():
+    from pawl import model_bench
+    parameters = {"is0": IS0, "xti": XTI, "eg": EG, "nf": NF, "nf1": 2e-5, "nf2": 0.0,
+                  "r1_units": 2, "rd_units": 9, "rb_units": 26, "rma_units": 10, "rmb_units": 122, "q2_units": 24,
+                  "steps": 15, "bottom_segments": 4}
+    for name, ohms in (("unit", 10.6e3), ("step", 89.5e3), ("top", 480e3), ("bottom", 3.63e6)):
+        parameters.update({f"{name}_r0": ohms, f"{name}_tc1": 1e-3, f"{name}_tc2": 0.0})
+    arm = model_bench.arms(parameters, CELSIUS)
+    unit = 10.6e3 * (1 + 1e-3 * (CELSIUS - 27))
+    string = 4 * 3.63e6 * (1 + 1e-3 * (CELSIUS - 27)) + 15 * 89.5e3 * (1 + 1e-3 * (CELSIUS - 27)) \
+        + 480e3 * (1 + 1e-3 * (CELSIUS - 27))
+    nf = NF + 2e-5 * (CELSIUS - 27)
+    current = arm["current"]
+    assert current == pytest.approx(nf * model_fit.thermal_voltage(CELSIUS) * math.log(24) / (2 * unit), rel=1e-9)
+    assert arm["x"] == pytest.approx(junction(current=current, nf=nf), abs=1e-9)
+    b = arm["b"]
+    middle = b / (26 * unit) - current
+    p = b + middle * 122 * unit
+    into_p = (arm["a"] - p) / (10 * unit)
+    assert into_p == pytest.approx(middle + p / string, rel=1e-6)
+    emitter = arm["a"] - (current - into_p) * 9 * unit
+    assert emitter == pytest.approx(junction(current=current - into_p, nf=nf), abs=1e-6)
