@@ -248,7 +248,7 @@ def mirror(bench, arm, vdd, name):
     """The mirror alone, its drains held at the arms' voltages, NGATE swept at each temperature."""
     lines = [f"vsupply vdd 0 {vdd}",
              "xmirror vdd 0 ngate pbias x y a b nbias pbias2 pawl_mirror",
-             "* NGATE through about the OTA's output resistance",
+             "* NGATE is a gate only, so its source resistance sets no level",
              "vngate drive 0 0.8", "rngate drive ngate 10k",
              "vhx x 0 0", "vhy y 0 0", "vha a 0 0", "vhb b 0 0", "", ".control", SAVE.strip()]
     for index, celsius in enumerate(CELSIUS):
