@@ -244,15 +244,15 @@ def arms(parameters, celsius):
     return {"x": x, "a": a, "b": b, "current": current}
 
 
-def mirror(bench, arm, vdd, name):
+def mirror(bench, arm, vdd, name, celsius=CELSIUS):
     """The mirror alone, its drains held at the arms' voltages, NGATE swept at each temperature."""
     lines = [f"vsupply vdd 0 {vdd}",
              "xmirror vdd 0 ngate pbias x y a b nbias pbias2 pawl_mirror",
              "* NGATE is a gate only, so its source resistance sets no level",
              "vngate drive 0 0.8", "rngate drive ngate 10k",
              "vhx x 0 0", "vhy y 0 0", "vha a 0 0", "vhb b 0 0", "", ".control", SAVE.strip()]
-    for index, celsius in enumerate(CELSIUS):
-        lines += [f"option temp={celsius:g}",
+    for index, temperature in enumerate(celsius):
+        lines += [f"option temp={temperature:g}",
                   f"alter vhx dc = {arm['x'][index]:.6f}", f"alter vhy dc = {arm['x'][index]:.6f}",
                   f"alter vha dc = {arm['a'][index]:.6f}", f"alter vhb dc = {arm['b'][index]:.6f}",
                   NGATE_SWEEP,
@@ -262,7 +262,7 @@ def mirror(bench, arm, vdd, name):
               "\n".join(lines))
 
     found = {key: [] for key in ("ngate", "y_ratio", "a_ratio", "b_ratio", "pbias2")}
-    for index in range(len(CELSIUS)):
+    for index in range(len(celsius)):
         run = bench.data(f"{name}_{index}.data")
         vectors = run.vectors
         ngate = model_fit.crossing(run.scale, vectors["i(vhx)"], arm["current"][index])
@@ -279,7 +279,7 @@ def mirror(bench, arm, vdd, name):
     return {key: np.array(value) for key, value in found.items()}
 
 
-def ota_sweeps(bench, arm, bias, vdd, name, sweeps):
+def ota_sweeps(bench, arm, bias, vdd, name, sweeps, celsius):
     lines = [f"vsupply vdd 0 {vdd}",
              "xota vdd 0 pbias2 inp inm out kick pawl_ota",
              "vpbias2 pbias2_held 0 1", "rpbias2 pbias2_held pbias2 10k",
@@ -290,27 +290,27 @@ def ota_sweeps(bench, arm, bias, vdd, name, sweeps):
              f"xload pbias out ns 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 {JUNCTIONS} mult=1 m=1",
              "xrs 0 ns 0 sky130_fd_pr__res_high_po W=1.41 L=435 mult=1 m=1",
              f"vpbias pbias 0 {vdd - 0.75:.3f}", "cwngate out 0 20f", "", ".control", SAVE.strip()]
-    for index, celsius in enumerate(CELSIUS):
-        lines += [f"option temp={celsius:g}",
+    for index, temperature in enumerate(celsius):
+        lines += [f"option temp={temperature:g}",
                   f"alter vinp dc = {arm['x'][index]:.6f}", f"alter vpbias2 dc = {bias['pbias2'][index]:.6f}",
                   sweeps[index], f"wrdata {name}_{index}.data v(out)"]
     lines.append(".endc")
     bench.run(name, "pawl-bridge model block: the OTA alone with its loads", "\n".join(lines))
-    return [bench.data(f"{name}_{index}.data") for index in range(len(CELSIUS))]
+    return [bench.data(f"{name}_{index}.data") for index in range(len(celsius))]
 
 
-def ota(bench, arm, bias, vdd, name):
+def ota(bench, arm, bias, vdd, name, celsius=CELSIUS):
     """The OTA alone: X held, V(X) - V(Y) swept, PBIAS2 from the mirror run, NGATE's own load on OUT.
 
     A coarse sweep finds where OUT reaches the mirror's NGATE and a fine one around it gives the offset
     and the gain, because one fine sweep over the whole range takes minutes a supply.
     """
-    coarse = ota_sweeps(bench, arm, bias, vdd, f"{name}_coarse", [OTA_COARSE] * len(CELSIUS))
+    coarse = ota_sweeps(bench, arm, bias, vdd, f"{name}_coarse", [OTA_COARSE] * len(celsius), celsius)
     guesses = [model_fit.crossing(run.scale, run.vector("v(out)"), bias["ngate"][index])
                for index, run in enumerate(coarse)]
     fine = ota_sweeps(bench, arm, bias, vdd, name,
                       [f"dc vdiff {guess - OTA_FINE_SPAN:.7f} {guess + OTA_FINE_SPAN:.7f} {OTA_FINE_STEP:g}"
-                       for guess in guesses])
+                       for guess in guesses], celsius)
     offsets, gains = [], []
     for index, run in enumerate(fine):
         out = run.vector("v(out)")

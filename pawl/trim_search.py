@@ -18,8 +18,9 @@ from . import MeasurementError, run
 from . import model_bench as blocks
 from . import model_fit
 
-# 64 draws put a sigma within 0.85 to 1.21 times its own value (95%), at about 1.4 s a draw
+# 64 draws put a sigma within 0.85 to 1.21 times its own value (95%)
 BLOCK_SEEDS = range(1, 65)
+SEED_STRIDE = 1000
 MODEL_SAMPLES = 200
 MODEL_SEED = 1
 UNIT_COPIES = 8
@@ -72,16 +73,32 @@ def device_copies(values):
     return "\n".join(lines) + f"\n\n.control\noption temp={TRIM_TEMP}\nop\nprint {printed}\n.endc"
 
 
-def sample_blocks(bench_folder, header, netlist, values, vdd, seed=None):
-    """One draw of the blocks at 27 C (pnp Vbe and Is, core units, the loop and the buffer), nominal without a seed."""
+def block_headers(folder, header, seed):
+    """One header a block run. Each block gets a seed of its own, because the same seed in two decks
+    gives their first devices the same draws."""
+    headers = {}
+    for offset, name in enumerate(("devices", "mirror", "ota", "buffer")):
+        path = folder / f"header_{name}.spice"
+        path.write_text(mismatch_header(header, seed + SEED_STRIDE * offset) if seed is not None
+                        else Path(header).read_text())
+        headers[name] = path
+    return headers
+
+
+def sample_blocks(bench_folder, header, netlist, values, vdd, arm, seed=None):
+    """One draw of the blocks at 27 C (pnp Vbe and Is, core units, mirror, OTA and buffer), nominal without a seed.
+
+    ARM holds the nominal arms' voltages and current at 27 C, at which the mirror's drains are held.
+    """
     folder = Path(bench_folder) / (f"seed_{seed}" if seed is not None else "nominal")
     folder.mkdir(exist_ok=True)
-    header_file = folder / "header.spice"
-    header_file.write_text(mismatch_header(header, seed) if seed is not None else Path(header).read_text())
-    bench = blocks.Bench(folder, header_file, netlist)
+    headers = block_headers(folder, header, seed)
 
-    log = bench.run("devices", "pawl-bridge trim search block: pnp and res_high_po copies, one mismatch draw",
-                    device_copies(values))
+    def bench(name):
+        return blocks.Bench(folder, headers[name], netlist)
+
+    log = bench("devices").run("devices", "pawl-bridge trim search block: pnp and res_high_po copies, "
+                               "one mismatch draw", device_copies(values))
     vt = float(model_fit.thermal_voltage(TRIM_TEMP))
     draw = {"log_is": [], "unit": []}
     for copy in range(PNP_COPIES):
@@ -91,18 +108,16 @@ def sample_blocks(bench_folder, header, netlist, values, vdd, seed=None):
     for copy in range(UNIT_COPIES):
         draw["unit"].append(blocks.printed(log, f"i(vcore{copy})"))
 
-    loop_log = bench.run("loop", "pawl-bridge trim search block: the balancing loop, one mismatch draw",
-                         blocks.loop_body(8) + f"\n\n.control\noption temp={TRIM_TEMP}\nop\n"
-                         "print v(xc) v(yc) i(vix) i(viy) i(via) i(vib)\n.endc")
-    current_x = blocks.printed(loop_log, "i(vix)")
-    draw["vos"] = blocks.printed(loop_log, "v(xc)") - blocks.printed(loop_log, "v(yc)")
-    draw["y_ratio"] = blocks.printed(loop_log, "i(viy)") / current_x
-    draw["a_ratio"] = blocks.printed(loop_log, "i(via)") / current_x
-    draw["b_ratio"] = blocks.printed(loop_log, "i(vib)") / current_x
+    temperature = np.array([float(TRIM_TEMP)])
+    mirror = blocks.mirror(bench("mirror"), arm, vdd, "mirror", temperature)
+    for name in ("y_ratio", "a_ratio", "b_ratio"):
+        draw[name] = float(mirror[name][0])
+    offsets, _ = blocks.ota(bench("ota"), arm, mirror, vdd, "ota", temperature)
+    draw["vos"] = float(offsets[0])
 
-    buffer_log = bench.run("buffer", "pawl-bridge trim search block: the buffer, one mismatch draw",
-                           blocks.buffer_body(vdd) + f"\n\n.control\noption temp={TRIM_TEMP}\nop\n"
-                           "print v(out) v(in)\n.endc")
+    buffer_log = bench("buffer").run("buffer", "pawl-bridge trim search block: the buffer, one mismatch draw",
+                                     blocks.buffer_body(vdd) + f"\n\n.control\noption temp={TRIM_TEMP}\nop\n"
+                                     "print v(out) v(in)\n.endc")
     draw["buffer_vos"] = blocks.printed(buffer_log, "v(out)") - blocks.printed(buffer_log, "v(in)")
     return draw
 
@@ -124,8 +139,8 @@ def checked(draw, where):
 def joint_spread(nominal, draws, counts):
     """Mean and covariance of the terms' offsets from the nominal draw, over the mismatch draws.
 
-    The loop's offset and the mirror's ratios come from one run of one instance, so their covariance
-    is taken whole. The buffer, the pnp copies and the unit copies are other instances in other runs,
+    The OTA of a draw runs at the PBIAS2 and NGATE of that draw's mirror, so the OTA's offset and the
+    mirror's ratios are taken as one covariance. The buffer, the pnp copies and the unit copies are other instances in other runs,
     so they enter as independent terms. Pooled copies are measured from the nominal copy, not from
     each draw's own mean, which would drop the part that the copies of a draw share by chance.
     """
@@ -283,13 +298,10 @@ def main():
     bench = blocks.Bench(folder, header, netlist)
     values = blocks.design()
 
-    device_runs, tap_c = blocks.devices(bench, values)
-    loop_run = blocks.loop(bench, 8)
-    buffer_run = blocks.buffer(bench, vdd)
-    nominal = blocks.fit(values, device_runs, tap_c, loop_run, buffer_run)
-
-    base = sample_blocks(folder, header, netlist, values, vdd)
-    draws = [sample_blocks(folder, header, netlist, values, vdd, seed) for seed in BLOCK_SEEDS]
+    nominal, _, _ = blocks.block_fit(bench, values, vdd)
+    arm = blocks.arms(nominal, np.array([float(TRIM_TEMP)]))
+    base = sample_blocks(folder, header, netlist, values, vdd, arm)
+    draws = [sample_blocks(folder, header, netlist, values, vdd, arm, seed) for seed in BLOCK_SEEDS]
     mean, covariance = joint_spread(base, draws, values["counts"])
     offsets = joint_offsets(mean, covariance)
     table = evaluate(bench, model_samples(nominal, offsets))

@@ -167,3 +167,21 @@ def test_trim_picks_the_nearest_code_in_both_directions():
     assert list(chosen) == [10, 10]
     assert list(before) == pytest.approx([0.996, 1.004])
     assert list(after) == pytest.approx([1.0, 1.0])
+
+
+def test_every_block_run_of_a_draw_has_its_own_seed(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n")
+    seeds = []
+    for path in trim_search.block_headers(tmp_path, header, 7).values():
+        text = path.read_text()
+        assert ".param MC_MM_SWITCH=1" in text
+        seeds.append(int(text.split("seed=")[1]))
+    assert len(set(seeds)) == len(seeds) == 4 and 7 in seeds
+
+
+def test_nominal_block_headers_keep_the_corner(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n")
+    for path in trim_search.block_headers(tmp_path, header, None).values():
+        assert path.read_text() == header.read_text()
