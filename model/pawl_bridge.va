@@ -5,6 +5,7 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     inout VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF;
     electrical VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF;
     electrical a, ae, p, b, tap_open, tap, ota_noise, core_noise, buffer_noise;
+    electrical source_noise, common_noise, loop_drive, loop_out;
 
     parameter real tnom = 27.0;
 
@@ -95,10 +96,28 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     parameter real buffer_white = 0.0 from [0:inf);
     parameter real buffer_flicker = 0.0 from [0:inf);
 
+    // mirror: each source's own drain current noise in A^2/Hz, and that of the PBIAS branch, common to
+    // every arm, relative to the arm's current in 1/Hz
+    parameter real mirror_x_white = 0.0 from [0:inf);
+    parameter real mirror_x_flicker = 0.0 from [0:inf);
+    parameter real mirror_y_white = 0.0 from [0:inf);
+    parameter real mirror_y_flicker = 0.0 from [0:inf);
+    parameter real mirror_a_white = 0.0 from [0:inf);
+    parameter real mirror_a_flicker = 0.0 from [0:inf);
+    parameter real mirror_b_white = 0.0 from [0:inf);
+    parameter real mirror_b_flicker = 0.0 from [0:inf);
+    parameter real mirror_common_white = 0.0 from [0:inf);
+    parameter real mirror_common_flicker = 0.0 from [0:inf);
+
+    // balancing loop: gain / ((1 + jf/loop_pole1)(1 + jf/loop_pole2)), poles in Hz
+    parameter real loop_gain = 1e4 from (0:inf);
+    parameter real loop_pole1 = 1e3 from (0:inf);
+    parameter real loop_pole2 = 1e9 from (0:inf);
+
     real t, dt, dv, vt, nf_t, is_t, unit_r, step_r, top_r, bottom_r;
     real r1, rd, rb, rma, rmb, string_r, below_r, above_r, thevenin_r;
     real vos, y_ratio, a_ratio, b_ratio, buffer_vos;
-    real i_x, i_a, i_b, code, supply_half;
+    real i_0, x_ohms, y_ohms, i_x, i_a, i_b, code, supply_half;
 
     analog begin
         t = $temperature;
@@ -132,17 +151,36 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
                      + (buffer_vos_vdd0 + buffer_vos_vdd1 * dt + buffer_vos_vdd2 * dt * dt) * dv;
 
         // ptat current: Vbe(X) - Vbe(Y) - I(Y) R1 equals the loop's offset
-        V(ota_noise) <+ white_noise(ota_white, "ota") + flicker_noise(ota_flicker, 1.0, "ota");
-        i_x = (nf_t * vt * ln(q2_units / y_ratio) - vos - V(ota_noise) - V(core_noise)) / (y_ratio * r1);
+        i_0 = (nf_t * vt * ln(q2_units / y_ratio) - vos) / (y_ratio * r1);
 
-        // r1's thermal noise and the shot noise of q1 and q2, at the loop's input
-        V(core_noise) <+ white_noise(4.0 * `P_K * t * r1 + 4.0 * `P_Q * nf_t * nf_t * vt * vt / abs(i_x), "core");
+        // noise at the loop's input: the OTA, r1 and the shot noise of q1 and q2, and the X and Y sources
+        // through the impedances they see
+        V(ota_noise) <+ white_noise(ota_white, "ota") + flicker_noise(ota_flicker, 1.0, "ota");
+        V(core_noise) <+ white_noise(4.0 * `P_K * t * r1 + 4.0 * `P_Q * nf_t * nf_t * vt * vt / abs(i_0), "core");
+        x_ohms = nf_t * vt / abs(i_0);
+        y_ohms = nf_t * vt / abs(y_ratio * i_0) + r1;
+        V(source_noise) <+ white_noise(x_ohms * x_ohms * mirror_x_white, "mirror_x")
+                           + flicker_noise(x_ohms * x_ohms * mirror_x_flicker, 1.0, "mirror_x");
+        V(source_noise) <+ white_noise(y_ohms * y_ohms * mirror_y_white, "mirror_y")
+                           + flicker_noise(y_ohms * y_ohms * mirror_y_flicker, 1.0, "mirror_y");
+        V(common_noise) <+ white_noise(mirror_common_white, "mirror_common")
+                           + flicker_noise(mirror_common_flicker, 1.0, "mirror_common");
+
+        // The loop's gain and poles act on its noise only, because its gain falls to about one near 100 kHz: it
+        // passes only part of the noise at its input and cancels only part of the PBIAS branch's common noise.
+        I(loop_drive) <+ V(loop_drive) + ddt(V(loop_drive)) / (`M_TWO_PI * loop_pole1)
+                         - loop_gain * (V(ota_noise) + V(core_noise) + V(source_noise)
+                                        + y_ratio * r1 * i_0 * V(common_noise) - V(loop_out));
+        I(loop_out) <+ V(loop_out) + ddt(V(loop_out)) / (`M_TWO_PI * loop_pole2) - V(loop_drive);
+        i_x = i_0 * (1.0 + V(common_noise)) - V(loop_out) / (y_ratio * r1);
         i_a = a_ratio * i_x;
         i_b = b_ratio * i_x;
 
         // diode arm, middle arm and resistor arm
         I(VSS, a) <+ i_a;
+        I(VSS, a) <+ white_noise(mirror_a_white, "mirror_a") + flicker_noise(mirror_a_flicker, 1.0, "mirror_a");
         I(VSS, b) <+ i_b;
+        I(VSS, b) <+ white_noise(mirror_b_white, "mirror_b") + flicker_noise(mirror_b_flicker, 1.0, "mirror_b");
         I(a, ae) <+ V(a, ae) / rd + white_noise(4.0 * `P_K * t / rd, "rd");
         I(ae, VSS) <+ is_t * (limexp(V(ae, VSS) / (nf_t * vt)) - 1.0);
         I(ae, VSS) <+ white_noise(2.0 * `P_Q * abs(i_a), "q3");

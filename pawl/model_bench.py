@@ -30,6 +30,9 @@ NGATE_SWEEP = "dc vngate 0.4 1.6 0.002"
 OTA_COARSE = "dc vdiff -0.01 0.01 0.0001"
 OTA_FINE_SPAN = 150e-6
 OTA_FINE_STEP = 5e-6
+LOOP_SWEEP = "ac dec 20 10 10meg"
+# each held drain of the mirror, its holding source and its own device
+MIRROR_ARMS = (("x", "vhx", "xmpx"), ("y", "vhy", "xmpy"), ("a", "vha", "xmpa"), ("b", "vhb", "xmpb"))
 
 # pnp bias resistor of the block run, res_high_po W 1.41: about 4 uA at 1.8 V
 PNP_BIAS_L = 1230
@@ -422,6 +425,85 @@ def buffer_noise(bench, vdd):
     return noise_at(bench, "buffer", body, "xbuffer")
 
 
+def mirror_noise(bench, parameters, bias, vdd, celsius):
+    """Noise of each mirror source on its own and of the PBIAS branch it shares, the mirror alone at celsius.
+
+    The drains are held at the arms' voltages at celsius and NGATE at the mirror run's value there. Each
+    arm's current noise is read through a 1 Ohm transresistance on its holding source; its own device gives
+    its own part, every other device of the mirror the common part, taken relative to the arm's current.
+    """
+    held = arms(parameters, np.array([celsius]))
+    ngate = float(np.interp(celsius, CELSIUS, bias["ngate"]))
+    ratios = {"x": 1.0, **{name: float(np.interp(celsius, CELSIUS, bias[f"{name}_ratio"])) for name in "yab"}}
+    drains = {"x": held["x"][0], "y": held["x"][0], "a": held["a"][0], "b": held["b"][0]}
+    found = {}
+    common = {1e4: [], 1e5: []}
+    for name, source, device in MIRROR_ARMS:
+        expected = ratios[name] * held["current"][0]
+        densities = {}
+        for frequency in (1e4, 1e5):
+            lines = [f"vsupply vdd 0 {vdd}",
+                     "xmirror vdd 0 ngate pbias x y a b nbias pbias2 pawl_mirror",
+                     f"vngate drive 0 {ngate:.6f} ac 1", "rngate drive ngate 10k",
+                     *(f"vh{arm} {arm} 0 {drains[arm]:.6f}" for arm in "xyab"),
+                     f"hsense sense 0 {source} 1", "", ".control", f"option temp={celsius:g}", "op",
+                     f"print i({source})",
+                     f"noise v(sense) vngate lin 1 {frequency:g} {frequency:g} 1", "setplot noise1", "print all",
+                     ".endc"]
+            log = bench.run(f"mirror_noise_{name}_{frequency:.0e}",
+                            "pawl-bridge model block: noise of the mirror alone with its drains held",
+                            "\n".join(lines))
+            current = printed(log, f"i({source})")
+            if abs(current / expected - 1) > 0.02:
+                raise MeasurementError(f"the mirror's {name} arm holds {current:.4g} A, not {expected:.4g} A")
+            generators = model_fit.instance_densities(re.findall(r"(?m)^(\S+) = (\S+)$", log), "xmirror")
+            densities[frequency] = generators.pop(device)
+            common[frequency].append(sum(generators.values()) / current ** 2)
+        found[f"mirror_{name}_white"], found[f"mirror_{name}_flicker"] = model_fit.white_flicker(
+            1e4, densities[1e4], 1e5, densities[1e5])
+    found["mirror_common_white"], found["mirror_common_flicker"] = model_fit.white_flicker(
+        1e4, float(np.mean(common[1e4])), 1e5, float(np.mean(common[1e5])))
+    return found
+
+
+def loop_fit(bench, parameters, arm, bias, offsets, vdd, celsius):
+    """The balancing loop's gain and two poles at celsius, from the OTA alone and the mirror alone.
+
+    The loop is the OTA's gain to NGATE with NGATE's own load, the mirror's transconductance from NGATE
+    to X, and y_ratio R1 from X's current back to V(X) - V(Y). Each block is run at its operating point at
+    the sweep's temperatures, and the fit is made at those next to celsius.
+    """
+    ota_runs = ota_sweeps(bench, arm, bias, vdd, "ota_ac",
+                          [f"alter vdiff dc = {offset:.7f}\nalter vdiff acmag = 1\n{LOOP_SWEEP}"
+                           for offset in offsets])
+    near = [index for index, temperature in enumerate(CELSIUS) if abs(temperature - celsius) <= 5]
+    lines = [f"vsupply vdd 0 {vdd}",
+             "xmirror vdd 0 ngate pbias x y a b nbias pbias2 pawl_mirror",
+             "vngate drive 0 0.8 ac 1", "rngate drive ngate 10k",
+             "vhx x 0 0", "vhy y 0 0", "vha a 0 0", "vhb b 0 0", "", ".control", SAVE.strip()]
+    for index in near:
+        lines += [f"option temp={CELSIUS[index]:g}", f"alter vngate dc = {bias['ngate'][index]:.6f}",
+                  f"alter vhx dc = {arm['x'][index]:.6f}", f"alter vhy dc = {arm['x'][index]:.6f}",
+                  f"alter vha dc = {arm['a'][index]:.6f}", f"alter vhb dc = {arm['b'][index]:.6f}",
+                  LOOP_SWEEP, f"wrdata mirror_ac_{index}.data i(vhx) v(ngate)"]
+    lines.append(".endc")
+    bench.run("mirror_ac", "pawl-bridge model block: the mirror's transconductance from NGATE", "\n".join(lines))
+
+    fits = []
+    for index in near:
+        dt = CELSIUS[index] - model_fit.TNOM
+        r1 = (parameters["r1_units"] * parameters["unit_r0"]
+              * (1 + parameters["unit_tc1"] * dt + parameters["unit_tc2"] * dt ** 2))
+        mirror_run = bench.data(f"mirror_ac_{index}.data")
+        if not np.allclose(mirror_run.scale, ota_runs[index].scale):
+            raise MeasurementError("the OTA and the mirror were run over different frequencies")
+        transconductance = mirror_run.vectors["i(vhx)"] / mirror_run.vectors["v(ngate)"]
+        response = ota_runs[index].vector("v(out)") * transconductance * bias["y_ratio"][index] * r1
+        fits.append(model_fit.two_poles(mirror_run.scale, response))
+    gain, pole1, pole2 = (float(np.interp(celsius, CELSIUS[near], values)) for values in zip(*fits))
+    return {"loop_gain": gain, "loop_pole1": pole1, "loop_pole2": pole2}
+
+
 def device_fit(values, device_runs):
     """pnp and res_high_po parameters from the devices run."""
     celsius = device_runs.scale
@@ -450,7 +532,7 @@ def term_fit(parameters, name, corner, other, vdd, other_volts):
 
 
 def block_fit(bench, values, vdd):
-    """Every parameter but the tap's filter and the noise, from runs of single blocks at both supply ends."""
+    """Every parameter but the tap's filter and the OTA's and buffer's noise, from runs of single blocks."""
     device_runs = devices(bench, values)
     if not np.allclose(device_runs.scale, CELSIUS):
         raise MeasurementError("the devices run was swept over other temperatures than the blocks")
@@ -469,6 +551,9 @@ def block_fit(bench, values, vdd):
         term_fit(parameters, name, mirror_runs[vdd][name], mirror_runs[other_volts][name], vdd, other_volts)
     term_fit(parameters, "vos", ota_runs[vdd][0], ota_runs[other_volts][0], vdd, other_volts)
     term_fit(parameters, "buffer_vos", buffer_runs[vdd], buffer_runs[other_volts], vdd, other_volts)
+    celsius = float(os.environ.get("SIGNOFF_TEMP", model_fit.TNOM))
+    parameters.update(mirror_noise(bench, parameters, mirror_runs[vdd], vdd, celsius))
+    parameters.update(loop_fit(bench, parameters, arm, mirror_runs[vdd], ota_runs[vdd][0], vdd, celsius))
     gain = float(np.interp(model_fit.TNOM, CELSIUS, ota_runs[vdd][1]))
     return parameters, arm, gain
 
@@ -542,7 +627,9 @@ def main():
                ("nf1_ppm", parameters["nf1"] * 1e6), ("vos0_mv", parameters["vos0"] * 1e3),
                ("ota_gain_db", 20 * math.log10(abs(gain))), ("y_ratio0", parameters["y_ratio0"]),
                ("a_ratio0", parameters["a_ratio0"]), ("b_ratio0", parameters["b_ratio0"]),
-               ("buffer_vos0_mv", parameters["buffer_vos0"] * 1e3), ("tap_pole_khz", pole / 1e3)]
+               ("buffer_vos0_mv", parameters["buffer_vos0"] * 1e3), ("tap_pole_khz", pole / 1e3),
+               ("loop_gain_db", 20 * math.log10(parameters["loop_gain"])), ("loop_pole1_hz", parameters["loop_pole1"]),
+               ("loop_pole2_khz", parameters["loop_pole2"] / 1e3)]
     for name, value in figures:
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not finite")

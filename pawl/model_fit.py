@@ -131,6 +131,57 @@ def device_density(printed_lines, instance):
     return total
 
 
+def instance_densities(printed_lines, instance):
+    """Density of each device under one instance in V^2/Hz, keyed by the device's name beneath it.
+
+    Unlike device_density this reads resistor and bipolar generators too, which ngspice prints as
+    onoise_r.PATH and onoise_q.PATH with their parts joined by underscores.
+    """
+    values = {}
+    for name, text in printed_lines:
+        if not name.startswith(("onoise.", "onoise_r.", "onoise_q.")):
+            continue
+        parts = name.split(".")
+        if instance in parts[1:-1]:
+            values[name] = (parts[parts.index(instance) + 1], float(text))
+    if not values:
+        raise MeasurementError(f"no noise generator of {instance} was printed")
+    devices = {}
+    for name, (device, value) in values.items():
+        if not any(other.startswith((name + ".", name + "_")) for other in values):
+            devices[device] = devices.get(device, 0.0) + value ** 2
+    if not all(math.isfinite(value) for value in devices.values()):
+        raise MeasurementError(f"the noise of {instance} is not finite")
+    return devices
+
+
+def two_poles(frequency, response, high_hz=1e6):
+    """Return (gain, pole1, pole2) of T(f) = gain / ((1 + jf/pole1)(1 + jf/pole2)), poles in Hz, pole1 <= pole2.
+
+    1/T is fitted as a quadratic in jf with real coefficients up to high_hz, each point weighted by |T|
+    so that every frequency counts by its relative error. A response of negative sign at low frequency
+    is turned over first.
+    """
+    frequency, response = sweep(frequency, response, "frequency", "response")
+    if not np.iscomplexobj(response):
+        raise MeasurementError("the loop's response must be complex")
+    band = frequency <= high_hz
+    if np.count_nonzero(band) < 3:
+        raise MeasurementError("fewer than three points of the loop's response lie below high_hz")
+    response = response[band] * (1 if response[0].real > 0 else -1)
+    jf = 1j * frequency[band]
+    weight = np.abs(response)
+    terms = np.column_stack([np.ones_like(jf), jf, jf ** 2]) * weight[:, None]
+    target = weight / response
+    (inverse, first, second), *_ = np.linalg.lstsq(np.vstack([terms.real, terms.imag]),
+                                                   np.concatenate([target.real, target.imag]), rcond=None)
+    first, second = first / inverse, second / inverse
+    if not (inverse > 0 and first > 0 and second > 0) or first ** 2 < 4 * second:
+        raise MeasurementError("the loop's response is not that of two real poles")
+    root = math.sqrt(first ** 2 - 4 * second)
+    return float(1 / inverse), float(2 / (first + root)), float(2 / (first - root))
+
+
 def crossing(scale, values, target):
     """Scale at which values pass target, by linear interpolation; they must pass it exactly once."""
     scale, values = sweep(scale, values, "scale", "values")

@@ -163,3 +163,30 @@ def test_arm_solution_meets_each_node_of_the_core():
     assert into_p == pytest.approx(middle + p / string, rel=1e-6)
     emitter = arm["a"] - (current - into_p) * 9 * unit
     assert emitter == pytest.approx(junction(current=current - into_p, nf=nf), abs=1e-6)
+
+
+def test_instance_densities_group_each_device_with_its_resistors():
+    printed = [
+        ("onoise.m.xmirror.xmpx.msky130_fd_pr__pfet_01v8_lvt", "5e-9"),
+        ("onoise.m.xmirror.xmpx.msky130_fd_pr__pfet_01v8_lvt.id", "3e-9"),
+        ("onoise.m.xmirror.xmpx.msky130_fd_pr__pfet_01v8_lvt.1overf", "4e-9"),
+        ("onoise_r.xmirror.xrs.rbody", "2e-9"),
+        ("onoise_r.xmirror.xrs.rbody_thermal", "2e-9"),
+        ("onoise_r.xmirror.xrs.rbody_1overf", "0"),
+        ("onoise_rngate", "6e-9"),
+        ("onoise_rngate_thermal", "6e-9"),
+        ("onoise.m.xota.xm1.msky130_fd_pr__nfet_01v8", "7e-9"),
+    ]
+    densities = model_fit.instance_densities(printed, "xmirror")
+    assert densities == pytest.approx({"xmpx": 25e-18, "xrs": 4e-18}, rel=1e-12)
+    with pytest.raises(MeasurementError):
+        model_fit.instance_densities(printed, "xbuffer")
+
+
+def test_two_poles_of_a_known_loop():
+    frequency = np.logspace(1, 7, 121)
+    gain, pole1, pole2 = 460.0, 320.0, 540e3
+    response = -gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+    assert model_fit.two_poles(frequency, response) == pytest.approx((gain, pole1, pole2), rel=1e-6)
+    with pytest.raises(MeasurementError):
+        model_fit.two_poles(frequency, np.abs(response))
