@@ -324,11 +324,16 @@ def ota(bench, arm, bias, vdd, name, celsius=CELSIUS):
 
 
 def tap_filter(bench, values, parameters, code, p_volts):
-    """pawl_trim alone at the code, P driven, TAP's pole; the Thevenin resistance from the fitted segments."""
+    """pawl_trim at the code, P driven and TAP loaded by the buffer's input, TAP's pole; the Thevenin
+    resistance from the fitted segments."""
     body = f"""{trim_sources(code)}
 vp p 0 dc {p_volts:.4f} ac 1
 xtrim vdd 0 p trim0 trim1 trim2 trim3 tap pawl_trim
 cwtap tap 0 8f
+
+{buffer_bias()}
+xbuffer vdd 0 nbias tap out out vdd pawl_buffer
+cload out 0 10p
 
 .control
 ac dec 40 1k 10meg
@@ -351,17 +356,21 @@ ac dec 40 1k 10meg
     return 1 / (2 * math.pi * pole * thevenin), pole
 
 
+def buffer_bias():
+    return f"""* NBIAS from one mirror unit into the buffer's bias diode, as in pawl_mirror
+xmb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=64 nf=8 {JUNCTIONS} mult=1 m=1
+xrb pb 0 0 sky130_fd_pr__res_high_po W=0.35 L=640 mult=1 m=1
+xmn nbias pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=64 nf=8 {JUNCTIONS} mult=1 m=1
+xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 {JUNCTIONS} mult=1 m=1"""
+
+
 def buffer_body(vdd):
     bottom = BUFFER_SOURCE_OHMS * vdd / (vdd - 1.0)
     top = BUFFER_SOURCE_OHMS * vdd
     length = {name: ohms / STRING_OHMS_PER_UM for name, ohms in (("top", top), ("bottom", bottom))}
     body = f"""vsupply vdd 0 {vdd}
 
-* NBIAS from one mirror unit into the buffer's bias diode, as in pawl_mirror
-xmb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=64 nf=8 {JUNCTIONS} mult=1 m=1
-xrb pb 0 0 sky130_fd_pr__res_high_po W=0.35 L=640 mult=1 m=1
-xmn nbias pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=64 nf=8 {JUNCTIONS} mult=1 m=1
-xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 {JUNCTIONS} mult=1 m=1
+{buffer_bias()}
 
 * input near 1.00 V from a res_high_po divider
 xtop vdd in 0 sky130_fd_pr__res_high_po W=0.35 L={length['top']:.1f} mult=1 m=1
@@ -475,7 +484,7 @@ def loop_fit(bench, parameters, arm, bias, offsets, vdd, celsius):
     """
     ota_runs = ota_sweeps(bench, arm, bias, vdd, "ota_ac",
                           [f"alter vdiff dc = {offset:.7f}\nalter vdiff acmag = 1\n{LOOP_SWEEP}"
-                           for offset in offsets])
+                           for offset in offsets], CELSIUS)
     near = [index for index, temperature in enumerate(CELSIUS) if abs(temperature - celsius) <= 5]
     lines = [f"vsupply vdd 0 {vdd}",
              "xmirror vdd 0 ngate pbias x y a b nbias pbias2 pawl_mirror",
