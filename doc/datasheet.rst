@@ -168,8 +168,7 @@ spice/pawl_bridge.spice between the blocks. "core and pair extracted" below mean
      - core and pair extracted
    * - M
      - ``make mismatch``: the trim bench over 200 fixed seeds at tt, kept in doc/mismatch.csv
-     - core and pair extracted, on the circuit before the start-up's supply threshold and the buffer's
-       load stage; not run since
+     - core and pair extracted
    * - X
      - ``make crossings``: seven benches (drift, noise, psrr, trim, startup, ota_loop, buffer_loop) once
        at 24 crossings of process, supply, temperature and passives, kept in doc/crossings.csv
@@ -423,10 +422,10 @@ Least, typical (tt) and greatest value over the five locked corners, with the co
      - U
    * - mismatch sigma of VREF before and after trim, 200 seeds at tt
      -
-     - 0.63% and 0.17%
+     - 0.575% and 0.169%
      -
      -
-     - M, the earlier circuit
+     - M
 
 The supply current row holds at tt only, and fast_hot and fs_hot draw 76.2 and 75.7 uA. Run T names
 every corner, so it also judges that row at the other four and reports it missed there. The sign-off run
@@ -715,11 +714,16 @@ bridge's equations and no transistor:
 - the buffer as a follower with an offset
 - the supply: the OTA's offset, the mirror's ratios and the buffer's offset each move with V(VDD) - vdd_fit
   by a slope per volt that is itself quadratic in temperature
-- noise: the input noise of the OTA and of the buffer (white and flicker), the thermal noise of R1, the
-  arm resistors and the string, and the shot noise of Q1, Q2 and Q3
+- noise: the input noise of the OTA and of the buffer (white and flicker), the drain current noise of
+  each mirror source and that of the PBIAS branch, which is common to every arm, the thermal noise of
+  R1, the arm resistors and the string, and the shot noise of Q1, Q2 and Q3
+- the balancing loop's gain and two poles, which act on the noise only
 
-The balancing loop is ideal and the model has no start-up, so it gives no phase margin or settling, and
-its supply terms are fitted at DC only. It is compiled by ``make model`` with openvaf into
+At DC the balancing loop is solved exactly and the model has no start-up, so it gives no phase margin or
+settling, and its supply terms are fitted at DC only. The loop's gain falls to about one near 100 kHz
+(1.44 at tt, broken at NGATE), so the noise at the loop's input (the OTA, R1, Q1 and Q2, the X and Y
+sources) and the common noise of PBIAS pass through the fitted loop. With the loop solved instantly for
+the noise as well, the model read 15.4% above the transistors at tt. It is compiled by ``make model`` with openvaf into
 build/osdi/pawl_bridge.osdi.
 
 The model bench (pawl/model_bench.py) fits a card at each corner from runs of single blocks at that
@@ -750,10 +754,21 @@ the fitted pnp and resistors and ideal mirror and OTA terms.
    * - buffer_vos and its supply slope
      - the buffer as a follower with 10 pF, its input near 1.00 V through 2.2 MOhm
    * - tap_c
-     - pawl_trim alone at the code chosen at 27 C, P driven, at the corner's temperature. tap_c sets the
-       pole of TAP behind the code's Thevenin resistance to the pole of the run
+     - pawl_trim at the code chosen at 27 C, P driven, TAP loaded by the buffer as a follower with 10 pF,
+       at the corner's temperature. tap_c sets the pole of TAP behind the code's Thevenin resistance to
+       the pole of the run
    * - ota_white, ota_flicker, buffer_white, buffer_flicker
      - the OTA and the buffer as followers, input-referred noise at 10 and 100 kHz
+   * - mirror_x, _y, _a and _b white and flicker, mirror_common white and flicker
+     - pawl_mirror alone at the corner's temperature, drains held at the arms' voltages and NGATE at the
+       mirror run's value, each arm's current noise at 10 and 100 kHz. The arm's own source gives its
+       own part, and the other devices of the mirror (the PBIAS diode, the input device on NGATE and its
+       source resistor) the common part, relative to the arm's current. The common part agrees over the
+       four arms within 0.6%
+   * - loop_gain, loop_pole1, loop_pole2
+     - the OTA's AC gain to NGATE in its block run at its offset, times the mirror's transconductance
+       from NGATE to X (pawl_mirror alone, NGATE driven through 10 kOhm) and y_ratio R1, fitted with two
+       poles at the temperatures next to the corner's
    * - unit counts
      - the instance arrays of xschem/pawl_bridge_core.sch and xschem/pawl_trim.sch
 
@@ -783,144 +798,177 @@ temperature. From ``signoff sim signoff/pawl_bridge.toml model --corner C`` (sch
      - vos0 (mV)
      - buffer_vos0 (mV)
      - tap_pole_khz
+     - loop gain (dB)
+     - loop poles (Hz, kHz)
    * - tt
      - 1.62
      - 0.16
      - 0.18
      - 135.7
-     - 136.5
-     - 0.6
+     - 145.0
+     - 6.8
      - 1.1002
      - 6.15
      - 1.0132
      - 20.9
      - 0.226
      - 0.671
-     - 62.9
+     - 61.7
+     - 53.3
+     - 316, 1041
    * - slow_cold
      - 1.98
      - 0.37
      - 0.34
      - 103.1
-     - 108.1
-     - 4.8
+     - 109.0
+     - 5.8
      - 1.1004
      - 6.12
      - 1.0130
      - 15.4
      - 0.205
      - 0.615
-     - 50.8
+     - 49.9
+     - 55.1
+     - 193, 1152
    * - slow_hot
      - 1.98
      - 0.37
      - 0.34
      - 129.1
-     - 138.2
-     - 7.1
+     - 141.8
+     - 9.9
      - 1.1004
      - 6.12
      - 1.0130
      - 15.4
      - 0.205
      - 0.615
-     - 48.2
+     - 47.3
+     - 51.3
+     - 318, 1377
    * - fast_hot
      - 1.62
      - 0.26
      - 0.29
      - 172.8
-     - 170.6
-     - -1.2
+     - 187.2
+     - 8.4
      - 1.0993
      - 6.21
      - 1.0137
      - 26.2
      - 0.251
      - 0.737
-     - 82.9
+     - 81.1
+     - 50.6
+     - 549, 830
    * - fs_hot
      - 1.98
      - 0.56
      - 0.51
      - 168.5
-     - 168.5
-     - 0.0
+     - 182.9
+     - 8.6
      - 1.1022
      - 6.14
      - 1.0132
      - 22.3
      - 0.297
      - 0.711
-     - 80.7
+     - 78.9
+     - 46.8
+     - 783, 732
 
 The block runs set their own temperature, so slow_cold and slow_hot share one card and differ only in
-tap_c and noise. The model's spot noise is within -1.2 to 7.1% of the transistors' (model.noise_diff_pct),
-although it holds no noise of the mirror's sources or of PBIAS.
+tap_c, noise and the loop's poles. The model's spot noise is 5.8 to 9.9% above the transistors' (row
+model_noise, at most 15% either way). It is high because the TAP block run has no pole at P, which falls
+to 0.81 of its DC value at 100 kHz in the whole reference, and because the loop's second pole from the
+block runs lies near 1 MHz where the loop in place acts as if it were near 540 kHz (tt).
 
 Trim search
 -----------
 
-The trim_search bench (pawl/trim_search.py) runs the blocks of the model bench 64 times with mismatch on,
-at 27 C and at the corner's process and supply: four pnp units, eight core units, the balancing loop and
-the buffer. The same blocks run once more without mismatch, and every term is taken as its offset from
-that run, so the draws' means are kept. The bench then draws 200 fixed-seed model samples from a
-multivariate normal with the means and covariance of the draws, evaluates each at every code at 27 C and
-chooses for each the code nearest 1.00 V.
+The trim_search bench (pawl/trim_search.py) fits its nominal card from the model bench's block runs at
+the corner. It then runs the blocks 64 times with mismatch on, at 27 C and at the corner's process and
+supply: four pnp units and eight core units, pawl_mirror alone with its drains at the nominal arms'
+voltages, pawl_ota alone at that draw's PBIAS2 and NGATE, and the buffer as a follower. No run holds
+the core and the OTA together. Each block run of a draw has a seed of its own, since one seed in two
+decks would give their first devices the same draws. The same blocks run once more without mismatch,
+and every term is taken as its offset from that run, so the draws' means are kept. The bench then draws
+200 fixed-seed model samples from a multivariate normal with the means and covariance of the draws,
+evaluates each at every code at 27 C and chooses for each the code nearest 1.00 V.
 
-The loop's offset and the mirror's three ratios come from one instance in one run, so their covariance
-is taken whole. At tt the ratios correlate 0.39 to 0.61 with each other and 0.07 to 0.17 with the
-offset. The buffer, the pnp units and the core units are other instances in other runs and enter as
-independent terms. In the draws at tt the loop's offset has a sigma of 0.92 mV and the buffer's 2.10 mV.
+The OTA of a draw runs at its own mirror's PBIAS2 and NGATE, so the OTA's offset and the mirror's three
+ratios are taken as one covariance. At tt the ratios correlate 0.38 to 0.42 with each other. The buffer,
+the pnp units and the core units enter as independent terms. In the draws at tt the OTA's offset has a
+sigma of 1.00 mV and the buffer's 1.91 mV.
 
 A sigma from 64 draws lies within 0.85 to 1.21 times its true value (95%, chi-square with 63 degrees of
 freedom, against 0.74 to 1.55 for 16 draws). The bench draws the same samples again with the spread
 scaled to each end of that range and prints the sigmas they give (sigma_before_low_pct,
 sigma_before_high_pct and the same after trim). After trim the step sets the sigma, so its range is
-narrow. The interval leaves out the 200 samples' own uncertainty of about 0.91 to 1.11 times. The
-transistor column is given only for reference. Its interval is that of 200 samples.
+narrow. The interval leaves out the 200 samples' own uncertainty of about 0.91 to 1.11 times, which is
+the interval of the transistor column.
 
 .. list-table::
    :header-rows: 1
 
    * - VREF
      - model, 200 samples (signoff sim trim_search --corner tt, core and pair extracted)
-     - transistors, 200 seeds (run M, doc/mismatch.csv, earlier circuit)
+     - transistors, 200 seeds (run M, doc/mismatch.csv)
    * - mean before trim, code 8
-     - 1.0004 V
+     - 1.0014 V
      - 1.0006 V
    * - sigma before trim (95% interval)
-     - 0.58% (0.49 to 0.70%)
-     - 0.63% (0.58 to 0.70%)
+     - 0.63% (0.54 to 0.77%)
+     - 0.575% (0.524 to 0.638%)
    * - least and greatest before trim
-     - 0.9868 to 1.0163 V
-     - 0.9820 to 1.0172 V
+     - 0.9859 to 1.0187 V
+     - 0.9831 to 1.0158 V
    * - codes chosen at 27 C
      - 5 to 10
      - 5 to 11
    * - sigma after trim (95% interval)
-     - 0.167% (0.164 to 0.170%)
-     - 0.173% (0.158 to 0.192%)
+     - 0.171% (0.170 to 0.181%)
+     - 0.169% (0.154 to 0.187%)
    * - least and greatest after trim
      - 0.9971 to 1.0029 V
-     - 0.9971 to 1.0030 V
+     - 0.9971 to 1.0028 V
    * - largest deviation from 1.00 V after trim
      - 0.290%
-     - 0.296%
+     - 0.294%
 
 The largest deviation after trim is half a step, so the trim's resolution sets it. At the other corners
-the model gives a sigma of 0.56 to 0.59% before trim (0.48 to 0.71% over the intervals) and 0.165 to
-0.172% after, and a largest deviation of 0.288 to 0.291%. Drawn one group at a time from the same
-samples, with the other terms at nominal, the spreads give sigmas at VREF of 4.89 mV for the loop's
-offset (the OTA and the pair of q1 and q2), 2.96 mV for the mirror's ratios, 2.18 mV for the buffer and
-0.92 mV for the pnp and resistor units (tt, code 8). The root sum of their squares is 6.2 mV against
-5.8 mV for all terms together. The groups are not quite independent, since the loop's offset and the
-ratios are drawn together, and the 200 samples carry their own uncertainty.
+the model gives a sigma of 0.62 to 0.64% before trim (0.53 to 0.78% over the intervals) and 0.171 to
+0.173% after, and a largest deviation of 0.289 to 0.291%. Drawn one group at a time from the same
+samples, with the other terms at nominal, the spreads give these sigmas at VREF (code 8):
 
-Run M was made on the circuit before the start-up's supply threshold and the buffer's load stage and
-has not been run since. All 200 of its transistor runs are good, and their chosen codes are 5 (1
-sample), 6 (21), 7 (44), 8 (79), 9 (38), 10 (16) and 11 (1). On the present circuit the 30 seeds of run
-U give a sigma of 0.56% before trim.
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - tt (mV)
+     - over the five corners (mV)
+   * - the loop's offset: the OTA, and the pair of q1 and q2
+     - 5.33
+     - 5.33 to 5.36
+   * - the mirror's ratios
+     - 2.79
+     - 2.47 to 2.99
+   * - the buffer's offset
+     - 1.99
+     - 1.91 to 2.06
+   * - the pnp and resistor units
+     - 0.92
+     - 0.91 to 0.92
+
+The root sum of their squares at tt is 6.40 mV against 6.33 mV for all terms together. The loop's
+offset leads, then the mirror's ratios and the buffer. Run M is the trim bench over 200 fixed seeds at
+tt on the present circuit, with the core and the pair extracted (``make mismatch``, 607 s with three
+jobs). All 200 of its runs are good, and their chosen codes are 5 (1 sample), 6 (15), 7 (51), 8 (81),
+9 (44), 10 (6) and 11 (2).
 
 Crossings
 ---------
@@ -1012,8 +1060,7 @@ Figures
 .. figure:: datasheet_mismatch.png
 
    VREF before trim (code 8) and after trim (code chosen at 27 C). Bars: run M, doc/mismatch.csv, 200
-   seeds at tt, extracted core and pair, on the circuit before the start-up's supply threshold and the
-   buffer's load stage. Outline: run D, signoff sim trim_search --corner tt, 200
+   seeds at tt, extracted core and pair. Outline: run D, signoff sim trim_search --corner tt, 200
    samples of the model.
 
 .. figure:: pawl_bridge_core.png

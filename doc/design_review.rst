@@ -122,8 +122,8 @@ The findings R13 to R37 come from a second review: of the reference as built, in
 locked rows do not set (supply ramps, brown-outs, loads, sink current, noise to low frequencies, R13 to
 R27), of the second phase's plan (R28 to R32), and of the drawn core and pair (R33 to R37). The rows that these findings added
 are the project's own, in signoff/pawl_bridge.toml, and run at every locked corner. Findings on the
-model (R22 and R23) and on the chopped OTA and its clock (R27 to R29, R31) are open until those parts are
-built, and signoff/pending lists them.
+chopped OTA and its clock (R27 to R29, R31) are open until those parts are built, and signoff/pending
+lists them.
 
 .. list-table::
    :header-rows: 1
@@ -205,22 +205,32 @@ built, and signoff/pending lists them.
      - The model took its loop terms from the whole reference in place, had no supply pin and one
        emission coefficient.
      - certain
-     - open: the model is rebuilt from block runs with a supply pin
-     - the model row, at every corner and at the other supply end, once built
+     - Every parameter now comes from a run of one block at the corner: the pnp units with an emission
+       coefficient quadratic in temperature, the resistor segments, pawl_mirror alone with its drains
+       held at the arms' voltages, pawl_ota alone with its loads and the buffer as a follower, each at
+       both ends of the supply range. The model has a supply pin, and its mirror ratios and offsets move
+       with the supply. The model bench gives 0.16 to 0.56 mV at the corner's supply (fs_hot worst) and
+       0.18 to 0.51 mV at the other end (fs_hot).
+     - model at every corner: the locked model row and model.error_other_vdd_mv at most 2 mV (row
+       model_agreement_other_vdd)
    * - R23
      - The model's TAP filter lacked the string's and tree's capacitance, and it had no mirror noise.
      - likely
-     - open, with R22. The trim bench now prints TAP's pole (tap_pole_khz).
-     - trim prints tap_pole_khz at every corner
+     - tap_c comes from pawl_trim at the chosen code with the buffer as its load (TAP's pole 61.7 kHz at
+       tt). The model carries the noise of each mirror source and of the PBIAS branch, from pawl_mirror
+       alone, and the loop's gain and two poles from the OTA and mirror runs, which act on the noise.
+       Its spot noise is 5.8 to 9.9% above the transistors' (slow_hot highest).
+     - model at every corner: model.noise_diff_pct within 15% (row model_noise)
    * - R24
      - The trim search drew the mirror's ratios apart, removed the draws' means and stated no
        uncertainty.
      - certain
      - The trim search draws its samples from the means and covariance of 64 mismatch draws of the
-       blocks and prints the sigma before and after trim at both ends of its 95% interval: 0.58% (0.49
-       to 0.70%) and 0.167% (0.164 to 0.170%) at tt. The 200 transistor samples of doc/mismatch.csv
-       are quoted beside them in doc/datasheet.rst.
-     - trim_search at every corner
+       blocks alone (pnp and core units, the mirror, the OTA at its draw's bias, the buffer, each block
+       run with a seed of its own) and prints the sigma before and after trim at both ends of its 95%
+       interval: 0.63% (0.54 to 0.77%) and 0.171% (0.170 to 0.181%) at tt. The 200 transistor samples of
+       doc/mismatch.csv, rerun on the present circuit, give 0.575% and 0.169%.
+     - trim_search at every corner; make mismatch
    * - R25
      - The drift measurement gave 0 ppm/C for a sweep of two points, the settling measurement 0 us for a
        start that never came up, and a waveform test was skipped without ngspice.
@@ -235,9 +245,10 @@ built, and signoff/pending lists them.
        curves fresh runs while one reads doc/mismatch.csv, and said that VREF rises once with no
        overshoot on every ramp.
      - certain
-     - The trim search prints each group's share of the spread from its joint draw (tt, 1 sigma at
-       VREF: loop offset 4.89 mV, mirror ratios 2.96, buffer 2.18, pnp and resistors 0.92), and
-       doc/notes.rst says so. The trim
+     - The trim search prints each group's share of the spread from its joint draw of the blocks (tt, 1
+       sigma at VREF: loop offset 5.33 mV, mirror ratios 2.79, buffer 1.99, pnp and resistors 0.92), and
+       doc/notes.rst says so. The README and the datasheet say which block run gives each model
+       parameter. The trim
        bench prints TAP's pole: 41.2 to 70.5 kHz over the five corners (R3 above). scripts/datasheet.py
        names the file that it reads and runs every bench that it plots. The README gives the power-up
        for each ramp from the ramps bench.

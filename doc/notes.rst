@@ -218,39 +218,56 @@ Model and trim search
 ---------------------
 
 Loop offset from the loop in place
-   A 1 mV offset at the balancing loop's input moves the PTAT current by about 1.2% and VREF by about 6
-   mV, so the loop's offset and the mirror's copy ratios are taken from a run of the balancing loop with
-   its loads, with 0 V sources between the mirror and the core (the model bench's loop block). An OTA
-   alone in a follower would hold its output at another level and carry another systematic offset.
+   The loop's offset and the mirror's copy ratios were first taken from a run of the balancing loop with
+   its loads, with 0 V sources between the mirror and the core. That run holds every block, so the
+   model's agreement was partly built in: with those terms ideal the model erred by 6.28 mV at tt. The
+   terms now come from pawl_mirror alone with its drains held at the arms' voltages and from pawl_ota
+   alone, its output loaded by the mirror's input device and source resistor and read where it reaches
+   the mirror's NGATE. The arms' voltages come from the core's equations with the fitted pnp and
+   resistors. The model then agrees within 0.16 to 0.56 mV over the five corners.
+
+Model drift with one emission coefficient
+   With one emission coefficient for all temperatures the model's drift was 30.2 against 22.4 ppm/C at
+   tt. The coefficient is now fitted at each temperature from the Vbe difference of one pnp unit and 24
+   and kept as a quadratic (nf, nf1, nf2), and is0, xti and eg are fitted with it.
 
 Model noise above the transistors'
-   The model prints 124.6 to 185.9 nV/rtHz at 100 kHz against the transistors' 99.3 to 168.0 (model
-   bench, five corners). Its balancing loop is ideal, so the OTA's noise reaches VREF with the gain of DC,
-   while the transistor loop crosses over at 108 to 173 kHz and its gain has fallen at 100 kHz. The noise
-   densities are printed beside each other only; the specification asks for agreement of VREF.
+   With no mirror noise the model agreed within -1.2 to 7.1% at 100 kHz, but only by chance: it passed
+   the OTA's and R1's noise with the gain of DC (88 against 63 nV/rtHz for the OTA at tt) while the
+   mirror's devices, missing, give 27% of the noise power. The mirror's noise was added with the loop
+   still solved instantly and the model read 15.4% high at tt. Broken at NGATE, the loop has a gain of
+   1.44 at 100 kHz, so it passes 0.90 of the noise at its input and leaves 0.625 of PBIAS's common noise.
+   The model now carries the loop's gain and two poles, fitted from the OTA's and the mirror's block
+   runs, on its noise only, and reads 5.8 to 9.9% high. The rest is P's own pole, which the TAP block
+   run does not see, and a second loop pole near 1 MHz from the blocks where the loop in place acts as
+   if it were near 540 kHz.
+
+Mirror noise run without a noise plot
+   The first mirror noise run stopped with "no such plot named noise1", because NGATE's source had no ac
+   value and ngspice skipped the analysis. The source now has ``ac 1``. The noise of the bench's own 10
+   kOhm NGATE resistor is left out, since only the generators under the mirror's instance are counted.
 
 Trim search against the transistors
    The trim search first drew every model term on its own from 16 mismatch draws of the blocks. It
-   drew the mirror's three ratios apart, though they come from one instance and correlate 0.39 to
-   0.61. It measured the pnp and unit copies from each draw's own mean, which drops the part that the
-   copies of one draw share by chance. It also gave no interval, and a sigma from 16 draws lies within
-   0.74 to 1.55 times its true value. It now takes the offsets of 64 draws from a run without mismatch,
-   draws the samples from their means and covariance, and prints the sigmas at both ends of the
-   chi-square interval (0.85 to 1.21 times for 64 draws). At tt it gives 0.58% before trim (0.49 to
-   0.70%) and 0.167% after (0.164 to 0.170%), codes 5 to 10 and a largest deviation of 0.290%. The
-   earlier draw gave 0.55% and 0.167%. The 200 transistor samples of ``make mismatch``, on the earlier
-   circuit, give 0.63% (0.58 to 0.70%) and 0.173%, codes 5 to 11 and 0.296%. More draws would narrow
-   the interval only slowly: 250 draws would still leave 0.92 to 1.10 times, and each draw takes about
-   1.4 s.
+   drew the mirror's three ratios apart, though they come from one instance and correlate, measured
+   the pnp and unit copies from each draw's own mean, and gave no interval. It now takes the offsets of
+   64 draws from a run without mismatch, draws the samples from their means and covariance, and prints
+   the sigmas at both ends of the chi-square interval (0.85 to 1.21 times for 64 draws). The mirror and
+   the OTA are now drawn alone in place of the loop in place, and each block run of a draw has a seed
+   of its own, because two decks with one seed give their first devices the same draws. At tt it gives
+   0.63% before trim (0.54 to 0.77%) and 0.171% after, codes 5 to 10 and a largest deviation of 0.290%.
+   The 200 transistor samples of ``make mismatch`` on the present circuit give 0.575% (0.524 to
+   0.638%) and 0.169%, codes 5 to 11 and 0.294%. More draws would narrow the interval only slowly: 250
+   draws would still leave 0.92 to 1.10 times.
 
 Spread blamed on the buffer
    An earlier entry named the buffer's offset as the largest part of the spread. The trim search draws
    its samples once and prints, for each group of terms, the sigma at VREF before trim that the group
-   gives alone (tt, code 8): the balancing loop's offset (the OTA and the pair of q1 and q2) 4.89 mV,
-   the mirror's ratios 2.96 mV, the buffer's offset 2.18 mV, and the pnp and resistor units together
+   gives alone (tt, code 8): the balancing loop's offset (the OTA and the pair of q1 and q2) 5.33 mV,
+   the mirror's ratios 2.79 mV, the buffer's offset 1.99 mV, and the pnp and resistor units together
    0.92 mV. The loop's offset leads, and the mirror and the buffer follow, so a smaller spread needs
-   all three, the loop's offset first. With 16 independent draws and the means removed the same groups
-   gave 3.99, 2.97, 2.97 and 0.90 mV.
+   all three, the loop's offset first. With the loop in place and 16 independent draws with the means
+   removed, the same groups gave 3.99, 2.97, 2.97 and 0.90 mV.
 
 Supply ramps, loads and drawable devices
 ----------------------------------------

@@ -76,7 +76,7 @@ the same netlists (run T of doc/datasheet.rst).
 | supply current | at most 60 uA at tt | 55.9 uA | tt | met |
 | VREF after power-up, tt | 0.995 to 1.005 V | 1.0007 V | tt | met |
 | VREF after power-up, each corner at its temperature | 0.99 to 1.01 V | 0.9978 V | slow_hot | met |
-| model against transistors, -40 to 85 C | at most 2 mV | 1.01 mV | fs_hot | met |
+| model against transistors, -40 to 85 C | at most 2 mV | 0.56 mV | fs_hot | met |
 | drift (stretch) | at most 25 ppm/C | 27.3 ppm/C | fs_hot | missed at slow_cold, slow_hot and fs_hot |
 | noise (stretch) | at most 100 nV/rtHz | 172.8 nV/rtHz | fast_hot | missed at every corner |
 | spread after trim over 200 model samples (reported) | | 0.29% | every corner | reported |
@@ -93,6 +93,8 @@ The project's own rows, in signoff/pawl_bridge.toml, run at the same five corner
 | least buffer phase margin at 10 pF over the three load currents (buffer_load_margin_10p) | at least 50 deg | 63.3 deg | fast_hot, 10 uA sunk | buffer_loads |
 | change of VREF from 10 uA sunk to 100 uA sourced (load_regulation) | at most 5 mV | 4.79 mV | fs_hot | buffer_loads |
 | resistance of the selected tree path at the corner's own temperature (trim_path) | at most 150 kOhm | 110.0 kOhm | slow_hot | trim |
+| model against transistors, -40 to 85 C, at the other end of the supply range (model_agreement_other_vdd) | at most 2 mV | 0.51 mV | fs_hot | model |
+| model's spot noise at 100 kHz over the transistors' (model_noise) | within 15% either way | +9.9% | slow_hot | model |
 
 Figures printed beside the rows, from the same runs:
 
@@ -137,15 +139,14 @@ corners, core and pair extracted, other leaves schematic). The buffer holds 10.9
 recommended. A load step of 0 to 50 uA with 10 pF dips VREF by up to 66 mV, and it recovers to within
 1 mV in 1.7 us.
 
-Two longer runs outside CI cover what the locked corners do not, and both were last run on the circuit
-as it stood before the start-up's supply threshold and the buffer's load stage were added. They have not
-been run on the present circuit, so their figures describe the earlier design. `make crossings` ran
-seven benches once at the 24 crossings of process, supply, temperature and passives, core and pair
-extracted (doc/crossings.csv): 624 figures, none missed and none failed, with a worst drift of 30.5 ppm/C
-(fs, 1.62 V, res high) and PSRR of 43.1 dB (fs, 1.62 V, 85 C, res high). `make mismatch` ran the trim
-bench over 200 fixed seeds at tt (doc/mismatch.csv): VREF at code 8 had a sigma of 0.63%, the code
-chosen at 27 C ran from 5 to 11, and after trim the sigma was 0.17% and the worst sample 0.30% from 1.00
-V. On the present circuit the 30 seeds of the row give a sigma of 0.56% before trim (0.991 to 1.012 V).
+Two longer runs outside CI cover what the locked corners do not. `make mismatch` ran the trim bench over
+200 fixed seeds at tt on the present circuit (doc/mismatch.csv): VREF at code 8 has a sigma of 0.575%,
+the code chosen at 27 C runs from 5 to 11, and after trim the sigma is 0.169% and the worst sample
+0.294% from 1.00 V. `make crossings` was last run on the circuit as it stood before the start-up's
+supply threshold and the buffer's load stage were added, so its figures describe the earlier design: it
+ran seven benches once at the 24 crossings of process, supply, temperature and passives, core and pair
+extracted (doc/crossings.csv), 624 figures, none missed and none failed, with a worst drift of 30.5
+ppm/C (fs, 1.62 V, res high) and PSRR of 43.1 dB (fs, 1.62 V, 85 C, res high).
 
 Every configuration is run whole by CI: signoff/pawl_bridge.toml (the specification's rows and the
 project's own at the five corners, the model and the planted faults), signoff/pawl_bridge_core.toml and
@@ -154,19 +155,34 @@ area row). The design review's own aims beyond the specification are not all met
 missed at slow_cold (41.0 dB), slow_hot (41.4 dB) and fs_hot (43.1 dB), and settling within 25 us at
 slow_cold (27.3 us) and slow_hot (25.7 us); doc/notes.rst records the attempts.
 
-The model bench (`signoff sim signoff/pawl_bridge.toml model --corner C`) runs, at the corner, a pnp
-unit and 24 units, the res_high_po segments of the core and the string and the tap capacitor over
-temperature, the balancing loop with its loads, and the buffer as a follower, and fits the model's
-parameters to them. It then sweeps the model and the whole reference from -40 to 85 C at the code that
-the transistors choose at 27 C. The largest difference is 0.69 mV at tt, 0.71 mV at slow_cold and
-slow_hot, 0.82 mV at fast_hot and 1.01 mV at fs_hot. The trim search (`signoff sim
-signoff/pawl_bridge.toml trim_search --corner tt`) runs the same blocks 64 times with mismatch on,
-draws 200 fixed-seed samples of the model from the means and covariance of those draws, and trims each
-at 27 C. It gives a sigma of 0.58% before trim (0.49 to 0.70%, the 95% interval that 64 draws allow)
-and 0.167% after (0.164 to 0.170%), with codes 5 to 10 and a largest deviation after trim of 0.290%.
-Drawn one group at a time, the spreads give sigmas at VREF of 4.89 mV for the balancing loop's offset,
-2.96 mV for the mirror's copy ratios, 2.18 mV for the buffer and 0.92 mV for the pnp and resistor units
-together (tt, code 8).
+The model bench (`signoff sim signoff/pawl_bridge.toml model --corner C`) fits every parameter of
+model/pawl_bridge.va from runs of single blocks at the corner, each swept from -40 to 85 C:
+
+| parameters | block run |
+|---|---|
+| emission coefficient (quadratic in temperature), is0, xti, eg | a pnp unit and 24 units, each fed through res_high_po |
+| resistor values and coefficients | each res_high_po segment of the core and the string |
+| the mirror's ratios and their supply slopes, the sources' and PBIAS's noise | pawl_mirror alone, drains held at the arms' voltages, at both ends of the supply range |
+| the OTA's offset, its gain and supply slope, and its noise | pawl_ota alone with the mirror's input device and source resistor on its output; its noise as a follower |
+| the buffer's offset, its supply slope and its noise | the buffer as a follower with 10 pF |
+| TAP's capacitance | pawl_trim at the chosen code, loaded by the buffer |
+| the loop's gain and poles, for the noise | the OTA's gain and the mirror's transconductance from the runs above |
+
+No fitting run holds the core together with the OTA, nor the start-up. The bench then sweeps the model
+and the whole reference from -40 to 85 C at the code that the transistors choose at 27 C, at the
+corner's supply and at the other end of the range (1.98 V where the corner has 1.62 V, 1.62 V
+elsewhere). The largest difference is 0.16 mV at tt, 0.37 mV at slow_cold and slow_hot, 0.26 mV at
+fast_hot and 0.56 mV at fs_hot, and 0.18 to 0.51 mV at the other supply. The model's noise at 100 kHz
+is 5.8 to 9.9% above the transistors'. doc/datasheet.rst gives the fitted values at each corner.
+
+The trim search (`signoff sim signoff/pawl_bridge.toml trim_search --corner C`) runs the same blocks 64
+times with mismatch on at 27 C, draws 200 fixed-seed samples of the model from the means and covariance
+of those draws, and trims each at 27 C. At tt it gives a sigma of 0.63% before trim (0.54 to 0.77%, the
+95% interval that 64 draws allow) and 0.171% after (0.170 to 0.181%), with codes 5 to 10 and a largest
+deviation after trim of 0.290%, against 0.575% and 0.169% for the 200 transistor samples of
+doc/mismatch.csv. Drawn one group at a time, the spreads give sigmas at VREF of 5.33 mV for the
+balancing loop's offset (the OTA and the pair of q1 and q2), 2.79 mV for the mirror's copy ratios,
+1.99 mV for the buffer and 0.92 mV for the pnp and resistor units together (tt, code 8).
 
 The planted faults are tests/faults/ota_inputs_swapped.patch (the OTA's inputs swapped, caught by the
 balancing loop's phase margin), tests/faults/string_on_diode_arm.patch (the trim string hung on A
