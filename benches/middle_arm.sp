@@ -1,7 +1,7 @@
 pawl-bridge middle_arm: current in RMA and RMB, and the levels of A, B and P, at 27 C and at both ends of the range, code 8
 .include ../spice/pawl_bridge.spice
 .include static.spice
-xdut vdd 0 trim0 trim1 trim2 trim3 vref pawl_bridge
+xdut vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref pawl_bridge
 cload vref 0 10p
 
 * one res_high_po unit of the core at 1 uA, so a string's current is its drop over its units' drop

@@ -1,7 +1,7 @@
 pawl-bridge ramps: supply ramps from zero of 1 us to 10 ms, 10 us dropouts to 1.2 V and 0.9 V, READY's trip points, code 8
 .include ../spice/pawl_bridge.spice
 .include code.spice
-xdut vdd 0 trim0 trim1 trim2 trim3 vref pawl_bridge
+xdut vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref pawl_bridge
 cload vref 0 10p
 
 * one supply shape for every case: a ramp from zero, then a dropout to low and back
@@ -12,6 +12,13 @@ vtrim0 drive0 0 pwl(0 0 {rise} {bit0*vdd} {drop} {bit0*vdd} {drop+edge} {bit0*lo
 vtrim1 drive1 0 pwl(0 0 {rise} {bit1*vdd} {drop} {bit1*vdd} {drop+edge} {bit1*low} {drop+edge+gap} {bit1*low} {back} {bit1*vdd})
 vtrim2 drive2 0 pwl(0 0 {rise} {bit2*vdd} {drop} {bit2*vdd} {drop+edge} {bit2*low} {drop+edge+gap} {bit2*low} {back} {bit2*vdd})
 vtrim3 drive3 0 pwl(0 0 {rise} {bit3*vdd} {drop} {bit3*vdd} {drop+edge} {bit3*low} {drop+edge+gap} {bit3*low} {back} {bit3*vdd})
+
+* EN rises with the supply, no chopping and no clock
+ven drive_en supply 0
+vchop drive_chop 0 0
+vclk drive_clk 0 0
+vcdiv0 drive_cdiv0 0 0
+vcdiv1 drive_cdiv1 0 0
 
 * the trapezoidal rule rings on the buffer's release at 2 us steps (26% over final at slow_cold on the
 * 10 ms ramp), so the bench integrates with gear and a tighter truncation check; the options stand on

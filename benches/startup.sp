@@ -1,7 +1,7 @@
 pawl-bridge startup: power-up from zero and again after a 10 us dropout, code chosen at 27 C
 .include ../spice/pawl_bridge.spice
 .include ramp.spice
-xdut vdd 0 trim0 trim1 trim2 trim3 vref pawl_bridge
+xdut vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref pawl_bridge
 cload vref 0 10p
 
 .control

@@ -5,3 +5,10 @@ vtrim0 drive0 0 {bit0*vdd}
 vtrim1 drive1 0 {bit1*vdd}
 vtrim2 drive2 0 {bit2*vdd}
 vtrim3 drive3 0 {bit3*vdd}
+
+* on, not chopped, no clock
+ven drive_en 0 {vdd}
+vchop drive_chop 0 0
+vclk drive_clk 0 0
+vcdiv0 drive_cdiv0 0 0
+vcdiv1 drive_cdiv1 0 0

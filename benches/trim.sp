@@ -1,7 +1,7 @@
 pawl-bridge trim: the code nearest 1.00 V at 27 C, and its tree path at the corner's temperature
 .include ../spice/pawl_bridge.spice
 .include static.spice
-xdut vdd 0 trim0 trim1 trim2 trim3 vref pawl_bridge
+xdut vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref pawl_bridge
 cload vref 0 10p
 
 * a test current through the selected path of the tree, off while the code is chosen

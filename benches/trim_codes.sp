@@ -2,7 +2,7 @@ pawl-bridge trim_codes: VREF at 27 C for every code 0 to 15, and the step betwee
 * run at each corner with --at temp=27, as the trim bench is by its row's at = {temp = 27}
 .include ../spice/pawl_bridge.spice
 .include static.spice
-xdut vdd 0 trim0 trim1 trim2 trim3 vref pawl_bridge
+xdut vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref pawl_bridge
 cload vref 0 10p
 
 * vectors made before the first analysis stay in the const plot, so later analyses keep them;

@@ -135,6 +135,8 @@ def trim_sources(code):
     for bit in range(4):
         lines.append(f"vtrim{bit} drive{bit} 0 {{bit{bit}*vdd}}")
         lines.append(f"rtrim{bit} drive{bit} trim{bit} 1k")
+    lines += ["* on, not chopped, no clock", "ven drive_en 0 {vdd}", "ren drive_en en 1k"]
+    lines += [f"v{pin} drive_{pin} 0 0\nr{pin} drive_{pin} {pin} 1k" for pin in ("chop", "clk", "cdiv0", "cdiv1")]
     return "\n".join(lines)
 
 
@@ -172,7 +174,7 @@ xbottom bottom 0 0 {res} W={values['string_w']} L={values['bottom_l']} mult=1 m=
 def reference(bench, other):
     body = f"""{trim_sources(8)}
 .include {ROOT / 'spice/pawl_bridge.spice'}
-xdut vdd 0 trim0 trim1 trim2 trim3 vref pawl_bridge
+xdut vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref pawl_bridge
 cload vref 0 10p
 
 .control

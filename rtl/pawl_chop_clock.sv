@@ -1,0 +1,47 @@
+`timescale 1ns / 1ps
+
+module pawl_chop_clock (
+    input  logic       clk,
+    input  logic [1:0] cdiv,
+    input  logic       chop,
+    input  logic       en,
+    output logic       ph
+);
+
+    logic request, sync_clock, run_meta, run, divider_clock;
+    logic [4:0] count;
+    logic [1:0] cdiv_meta, select;
+
+    // run request, synchronised on falling edges of a clock that stops once run is high
+    assign request = chop & en;
+    assign sync_clock = clk & request & ~run;
+
+    always_ff @(negedge sync_clock or negedge request)
+        if (!request) {run, run_meta} <= 2'b00;
+        else {run, run_meta} <= {run_meta, 1'b1};
+
+    // run changes only while clk is low, so the gate passes whole pulses
+    assign divider_clock = clk & run;
+
+    // ripple divider: only the first stage runs at clk
+    always_ff @(posedge divider_clock or negedge run)
+        if (!run) count[0] <= 1'b0;
+        else count[0] <= ~count[0];
+
+    genvar stage;
+    generate
+        for (stage = 1; stage < 5; stage++) begin : ripple
+            always_ff @(negedge count[stage - 1] or negedge run)
+                if (!run) count[stage] <= 1'b0;
+                else count[stage] <= ~count[stage];
+        end
+    endgenerate
+
+    // the division changes only where the count wraps, where every tap is low
+    always_ff @(negedge count[4] or negedge run)
+        if (!run) {select, cdiv_meta} <= 4'b1111;
+        else {select, cdiv_meta} <= {cdiv_meta, cdiv};
+
+    assign ph = select[1] ? (select[0] ? count[4] : count[3]) : (select[0] ? count[2] : count[1]);
+
+endmodule
