@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
-    inout VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF;
-    electrical VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF;
+module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, EN, CHOP, CLK, CDIV0, CDIV1, VREF);
+    inout VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, EN, CHOP, CLK, CDIV0, CDIV1, VREF;
+    electrical VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, EN, CHOP, CLK, CDIV0, CDIV1, VREF;
     electrical a, ae, p, b, tap_open, tap, ota_noise, core_noise, buffer_noise;
     electrical source_noise, common_noise, loop_drive, loop_out;
 
@@ -50,6 +50,14 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
 
     // supply at which the terms below were fitted; each *_vdd term is a slope per volt from it
     parameter real vdd_fit = 1.8 from (0:inf);
+
+    // OTA chopped: the residual offset, averaged over whole chopping periods
+    parameter real vos_chop0 = 0.0;
+    parameter real vos_chop1 = 0.0;
+    parameter real vos_chop2 = 0.0;
+
+    // output resistance to VSS while EN is low
+    parameter real off_r = 1e3 from (0:inf);
 
     // OTA: V(X) - V(Y) at the output that sets the mirror's current
     parameter real vos0 = 0.0;
@@ -117,7 +125,7 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     real t, dt, dv, vt, nf_t, is_t, unit_r, step_r, top_r, bottom_r;
     real r1, rd, rb, rma, rmb, string_r, below_r, above_r, thevenin_r;
     real vos, y_ratio, a_ratio, b_ratio, buffer_vos;
-    real i_0, x_ohms, y_ohms, i_x, i_a, i_b, code, supply_half;
+    real i_0, x_ohms, y_ohms, i_x, i_a, i_b, code, supply_half, on, chopped;
 
     analog begin
         t = $temperature;
@@ -140,7 +148,15 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
         rma = rma_scale * rma_units * unit_r;
         rmb = rmb_scale * rmb_units * unit_r;
 
-        vos = vos0 + vos1 * dt + vos2 * dt * dt + (vos_vdd0 + vos_vdd1 * dt + vos_vdd2 * dt * dt) * dv;
+        // mode pins at CMOS levels; CLK and CDIV only set the chopping rate, which the model averages over
+        supply_half = 0.5 * V(VDD, VSS);
+        on = V(EN, VSS) > supply_half ? 1.0 : 0.0;
+        chopped = V(CHOP, VSS) > supply_half ? 1.0 : 0.0;
+
+        if (chopped > 0.5)
+            vos = vos_chop0 + vos_chop1 * dt + vos_chop2 * dt * dt;
+        else
+            vos = vos0 + vos1 * dt + vos2 * dt * dt + (vos_vdd0 + vos_vdd1 * dt + vos_vdd2 * dt * dt) * dv;
         y_ratio = y_ratio0 + y_ratio1 * dt + y_ratio2 * dt * dt
                   + (y_ratio_vdd0 + y_ratio_vdd1 * dt + y_ratio_vdd2 * dt * dt) * dv;
         a_ratio = a_ratio0 + a_ratio1 * dt + a_ratio2 * dt * dt
@@ -189,7 +205,6 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
         I(b, VSS) <+ V(b, VSS) / rb + white_noise(4.0 * `P_K * t / rb, "rb");
 
         // trim string: the code's tap and the string's load on P
-        supply_half = 0.5 * V(VDD, VSS);
         code = (V(TRIM0, VSS) > supply_half ? 1 : 0) + (V(TRIM1, VSS) > supply_half ? 2 : 0)
                + (V(TRIM2, VSS) > supply_half ? 4 : 0) + (V(TRIM3, VSS) > supply_half ? 8 : 0);
         string_r = bottom_segments * bottom_r + steps * step_r + top_r;
@@ -203,6 +218,10 @@ module pawl_bridge(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
 
         // buffer
         V(buffer_noise) <+ white_noise(buffer_white, "buffer") + flicker_noise(buffer_flicker, 1.0, "buffer");
-        V(VREF, VSS) <+ V(tap, VSS) + buffer_vos + V(buffer_noise);
+        // off: VREF held at VSS, as the buffer's clamp holds it
+        if (on > 0.5)
+            V(VREF, VSS) <+ V(tap, VSS) + buffer_vos + V(buffer_noise);
+        else
+            I(VREF, VSS) <+ V(VREF, VSS) / off_r;
     end
 endmodule

@@ -573,7 +573,7 @@ def model(bench, parameters, code, other):
     card = " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
     body = f"""{trim_sources(code)}
 .model bridge pawl_bridge {card}
-n1 vdd 0 trim0 trim1 trim2 trim3 vref bridge
+n1 vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref bridge
 cload vref 0 10p
 
 .control

@@ -259,7 +259,7 @@ def evaluate(bench, cards):
     for index, card in enumerate(cards):
         text = " ".join(f"{name}={value:.10g}" for name, value in card.items())
         lines.append(f".model sample{index} pawl_bridge {text}")
-        lines.append(f"n{index} vdd 0 trim0 trim1 trim2 trim3 vref{index} sample{index}")
+        lines.append(f"n{index} vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref{index} sample{index}")
     outputs = " ".join(f"v(vref{index})" for index in range(len(cards)))
     control = [".control", f"pre_osdi {blocks.OSDI}", "let index = 0", f"while index < {len(CODES)}",
                "  alterparam code = $&index", "  reset", f"  option temp={TRIM_TEMP}", "  op",
