@@ -252,7 +252,7 @@ def arms(parameters, celsius):
 def mirror(bench, arm, vdd, name, celsius=CELSIUS):
     """The mirror alone, its drains held at the arms' voltages, NGATE swept at each temperature."""
     lines = [f"vsupply vdd 0 {vdd}",
-             "xmirror vdd 0 ngate pbias x y a b nbias pbias2 pawl_mirror",
+             "xmirror vdd 0 ngate pbias x y a b nbias pbias2 vdd pawl_mirror",
              "* NGATE is a gate only, so its source resistance sets no level",
              "vngate drive 0 0.8", "rngate drive ngate 10k",
              "vhx x 0 0", "vhy y 0 0", "vha a 0 0", "vhb b 0 0", "", ".control", SAVE.strip()]
@@ -334,7 +334,7 @@ xtrim vdd 0 p trim0 trim1 trim2 trim3 tap pawl_trim
 cwtap tap 0 8f
 
 {buffer_bias()}
-xbuffer vdd 0 nbias tap out out vdd pawl_buffer
+xbuffer vdd 0 nbias tap out out vdd vdd pawl_buffer
 cload out 0 10p
 
 .control
@@ -377,7 +377,7 @@ def buffer_body(vdd):
 * input near 1.00 V from a res_high_po divider
 xtop vdd in 0 sky130_fd_pr__res_high_po W=0.35 L={length['top']:.1f} mult=1 m=1
 xbottom in 0 0 sky130_fd_pr__res_high_po W=0.35 L={length['bottom']:.1f} mult=1 m=1
-xbuffer vdd 0 nbias in out out vdd pawl_buffer
+xbuffer vdd 0 nbias in out out vdd vdd pawl_buffer
 cload out 0 10p"""
     return body
 
@@ -431,8 +431,8 @@ xota vdd 0 pbias2 inp out out 0 pawl_ota"""
 
 
 def buffer_noise(bench, vdd):
-    body = buffer_body(vdd).replace("xbuffer vdd 0 nbias in out out vdd pawl_buffer",
-                                    "vnoise in inb dc 0 ac 1\nxbuffer vdd 0 nbias inb out out vdd pawl_buffer")
+    body = buffer_body(vdd).replace("xbuffer vdd 0 nbias in out out vdd vdd pawl_buffer",
+                                    "vnoise in inb dc 0 ac 1\nxbuffer vdd 0 nbias inb out out vdd vdd pawl_buffer")
     return noise_at(bench, "buffer", body, "xbuffer")
 
 
@@ -454,7 +454,7 @@ def mirror_noise(bench, parameters, bias, vdd, celsius):
         densities = {}
         for frequency in (1e4, 1e5):
             lines = [f"vsupply vdd 0 {vdd}",
-                     "xmirror vdd 0 ngate pbias x y a b nbias pbias2 pawl_mirror",
+                     "xmirror vdd 0 ngate pbias x y a b nbias pbias2 vdd pawl_mirror",
                      f"vngate drive 0 {ngate:.6f} ac 1", "rngate drive ngate 10k",
                      *(f"vh{arm} {arm} 0 {drains[arm]:.6f}" for arm in "xyab"),
                      f"hsense sense 0 {source} 1", "", ".control", f"option temp={celsius:g}", "op",
@@ -489,7 +489,7 @@ def loop_fit(bench, parameters, arm, bias, offsets, vdd, celsius):
                            for offset in offsets], CELSIUS)
     near = [index for index, temperature in enumerate(CELSIUS) if abs(temperature - celsius) <= 5]
     lines = [f"vsupply vdd 0 {vdd}",
-             "xmirror vdd 0 ngate pbias x y a b nbias pbias2 pawl_mirror",
+             "xmirror vdd 0 ngate pbias x y a b nbias pbias2 vdd pawl_mirror",
              "vngate drive 0 0.8 ac 1", "rngate drive ngate 10k",
              "vhx x 0 0", "vhy y 0 0", "vha a 0 0", "vhb b 0 0", "", ".control", SAVE.strip()]
     for index in near:

@@ -9,11 +9,11 @@ xloops VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 EN CHOP CLK CDIV0 CDIV1 VREF NGATE NGATE 
 * brought out, so that a testbench can break either loop where it closes
 .subckt pawl_bridge_loops VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 EN CHOP CLK CDIV0 CDIV1 VREF OTAOUT NGATE FEEDBACK
 xcore X Y A B P VSS pawl_bridge_core
-xmirror VDD VSS NGATE PBIAS X Y A B NBIAS PBIAS2 pawl_mirror
+xmirror VDD VSS NGATE PBIAS X Y A B NBIAS PBIAS2 EN pawl_mirror
 xota VDD VSS PBIAS2 X Y OTAOUT KICK pawl_ota
-xstartup VDD VSS PBIAS NBIAS P NGATE READY KICK pawl_startup
+xstartup VDD VSS PBIAS NBIAS P NGATE READY KICK EN pawl_startup
 xtrim VDD VSS P TRIM0 TRIM1 TRIM2 TRIM3 TAP pawl_trim
-xbuffer VDD VSS NBIAS TAP FEEDBACK VREF READY pawl_buffer
+xbuffer VDD VSS NBIAS TAP FEEDBACK VREF READY EN pawl_buffer
 
 * estimated wire loads between blocks, until the macro is drawn: metal2 straps at about 0.08 fF/um
 * (17.5 aF/um2 and 37.8 aF/um of fringe a side in the kit's Magic tech file), over the run each net

@@ -323,3 +323,23 @@ C {devices/lab_pin.sym} 1700 80 0 0 {name=l85 sig_type=std_logic lab=VSS}
 T {LATE, M8's gate: READYN inverted by a long pull-up into C3 (1.8 pF), so M8 lets go of FIRST a few us after the clamp and M12} 1740 -330 0 0 0.2 0.2 {}
 T {and the slew into CO starts while M8 still eases it; released with READY, VREF ran 1.7% over at fast_hot} 1740 -305 0 0 0.2 0.2 {}
 T {M14 drops LATE at once when READY falls, and C3 rides out the short rise of READY near 0.66 V on a slow ramp} 1740 -280 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 80 0 0 {name=p8 lab=EN}
+T {power-down: READY is low while EN is low, so the clamp holds OUT; INP is emptied as well, so that TAP} 0 750 0 0 0.25 0.25 {}
+T {starts from zero after even a short pulse, as after a supply ramp; held near 1 V, it let VREF run 0.8% over} 0 780 0 0 0.25 0.25 {}
+T {ENB, made here; minimum logic sizes} 0 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MEP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l202 lab=EN}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l203 lab=ENB}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l204 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=MEN W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1020 0 0 {name=l205 lab=ENB}
+C {devices/lab_pin.sym} -20 1050 0 0 {name=l206 lab=EN}
+C {devices/lab_pin.sym} 20 1080 0 0 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 20 1050 0 0 {name=l208 lab=VSS}
+T {empties the 2 pF on TAP in about 20 ns; regular, so its leakage through the tree moves INP by microvolts} 200 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1050 0 0 {name=MTD W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1020 0 0 {name=l209 lab=INP}
+C {devices/lab_pin.sym} 180 1050 0 0 {name=l210 lab=ENB}
+C {devices/lab_pin.sym} 220 1080 0 0 {name=l211 lab=VSS}
+C {devices/lab_pin.sym} 220 1050 0 0 {name=l212 lab=VSS}

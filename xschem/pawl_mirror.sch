@@ -79,3 +79,38 @@ C {devices/lab_pin.sym} 620 330 0 0 {name=l37 lab=PBIAS2}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l38 lab=PBIAS2}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l40 lab=VDD}
+C {devices/ipin.sym} -200 -100 0 0 {name=p11 lab=EN}
+T {power-down: EN low ties PBIAS and PBIAS2 to VDD and NBIAS and NGATE to VSS, so every source, copy and the OTA stop} 0 420 0 0 0.25 0.25 {}
+T {ENB, made here; minimum logic sizes, static at CMOS levels} 0 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 540 0 0 {name=MEP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 20 510 0 0 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} -20 540 0 0 {name=l202 lab=EN}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l203 lab=ENB}
+C {devices/lab_pin.sym} 20 540 0 0 {name=l204 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 690 0 0 {name=MEN W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 20 660 0 0 {name=l205 lab=ENB}
+C {devices/lab_pin.sym} -20 690 0 0 {name=l206 lab=EN}
+C {devices/lab_pin.sym} 20 720 0 0 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 20 690 0 0 {name=l208 lab=VSS}
+T {pull-ups: MOP at W 2 lifts the 50 pF of gate on PBIAS within 0.3 us; MN0 stops once NGATE is down} 200 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 540 0 0 {name=MOP W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 220 510 0 0 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 180 540 0 0 {name=l210 lab=EN}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l211 lab=PBIAS}
+C {devices/lab_pin.sym} 220 540 0 0 {name=l212 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 540 0 0 {name=MOP2 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 420 510 0 0 {name=l213 lab=VDD}
+C {devices/lab_pin.sym} 380 540 0 0 {name=l214 lab=EN}
+C {devices/lab_pin.sym} 420 570 0 0 {name=l215 lab=PBIAS2}
+C {devices/lab_pin.sym} 420 540 0 0 {name=l216 lab=VDD}
+T {pull-downs: regular at L 0.5, so the leakage into NGATE stays in the pA} 600 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 690 0 0 {name=MON W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 620 660 0 0 {name=l217 lab=NBIAS}
+C {devices/lab_pin.sym} 580 690 0 0 {name=l218 lab=ENB}
+C {devices/lab_pin.sym} 620 720 0 0 {name=l219 lab=VSS}
+C {devices/lab_pin.sym} 620 690 0 0 {name=l220 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 690 0 0 {name=MOG W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 820 660 0 0 {name=l221 lab=NGATE}
+C {devices/lab_pin.sym} 780 690 0 0 {name=l222 lab=ENB}
+C {devices/lab_pin.sym} 820 720 0 0 {name=l223 lab=VSS}
+C {devices/lab_pin.sym} 820 690 0 0 {name=l224 lab=VSS}

@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=SENSE}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {1.29 Mohm in 61 units, as drawn: about 0.9 uA of reference} 200 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RREF[60:0] W=0.69 L=44.75 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=l5 lab=VDD,RS[59:0]}
+C {devices/lab_pin.sym} 200 -30 0 0 {name=l5 lab=RTOP,RS[59:0]}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l6 lab=RS[59:0],REF}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l7 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MNR0 W=1 L=4 nf=1 mult=1 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
@@ -59,7 +59,7 @@ T {P lags the core sense by about 1 us and overshoots while the loop lacks headr
 T {so READY's rise is delayed (below) until P has passed the divider, and a high P errs towards holding} -200 660 0 0 0.25 0.25 {}
 T {divider of W 0.35 L 89 units, as the trim string: 47 units, about 0.4 uA at 1.8 V} 0 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RT[11:0] W=0.35 L=89 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l28 lab=VDD,DT[10:0]}
+C {devices/lab_pin.sym} 0 770 0 0 {name=l28 lab=DTOP,DT[10:0]}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l29 lab=DT[10:0],DIV}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 950 0 0 {name=RB[29:0] W=0.35 L=89 model=res_high_po spiceprefix=X mult=1}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 820 950 0 0 {name=l68 lab=VSS}
 T {ARMED: core sense and supply both up; lvt pull-downs and a regular series pull-up,} 1100 720 0 0 0.2 0.2 {}
 T {so ARMED stays low while VDD is too low for logic} 1100 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=MAP1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 770 0 0 {name=l69 lab=VDD}
+C {devices/lab_pin.sym} 1120 770 0 0 {name=l69 lab=ARMEDT}
 C {devices/lab_pin.sym} 1080 800 0 0 {name=l70 lab=KICK}
 C {devices/lab_pin.sym} 1120 830 0 0 {name=l71 lab=ARMEDS}
 C {devices/lab_pin.sym} 1120 800 0 0 {name=l72 lab=VDD}
@@ -190,13 +190,62 @@ C {devices/lab_pin.sym} 2420 950 0 0 {name=l116 lab=STORE}
 T {lvt: on once VDD is about 0.5 V under STORE at slow_cold, and not for a step from 1.98 V to 1.62 V at fast_hot} 2400 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1150 0 0 {name=MDN W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1120 0 0 {name=l117 lab=DUMP}
-C {devices/lab_pin.sym} 2380 1150 0 0 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 2380 1150 0 0 {name=l118 lab=EN}
 C {devices/lab_pin.sym} 2420 1180 0 0 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 2420 1150 0 0 {name=l120 lab=VSS}
 T {weak: holds DUMP against MDP's leakage, and loses to MDP in a collapse} 2400 1220 0 0 0.2 0.2 {}
+T {on EN, not VDD: MDP's leakage, 0.13 uA at fs_hot, would flow here while EN is low} 2400 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 950 0 0 {name=MRD W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 920 0 0 {name=l121 lab=READY}
 C {devices/lab_pin.sym} 2680 950 0 0 {name=l122 lab=DUMP}
 C {devices/lab_pin.sym} 2720 980 0 0 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 2720 950 0 0 {name=l124 lab=VSS}
 T {as MRN: outruns MRP, which HOLD below VSS turns fully on in a collapse} 2700 1050 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -200 -140 0 0 {name=p9 lab=EN}
+T {power-down: EN low opens the reference string and the supply divider, holds SENSE high so the kick and KICK rest,} -200 1450 0 0 0.25 0.25 {}
+T {and forces ARMED low, so HOLD rises and READY falls; EN's rise then starts the core as a supply ramp does} -200 1480 0 0 0.25 0.25 {}
+T {ENB, made here; minimum logic sizes} -200 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 1600 0 0 {name=MEP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} -180 1570 0 0 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} -220 1600 0 0 {name=l202 lab=EN}
+C {devices/lab_pin.sym} -180 1630 0 0 {name=l203 lab=ENB}
+C {devices/lab_pin.sym} -180 1600 0 0 {name=l204 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1750 0 0 {name=MEN W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} -180 1720 0 0 {name=l205 lab=ENB}
+C {devices/lab_pin.sym} -220 1750 0 0 {name=l206 lab=EN}
+C {devices/lab_pin.sym} -180 1780 0 0 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} -180 1750 0 0 {name=l208 lab=VSS}
+T {string switches: W 4 at L 0.5 add about 5 kohm to 1.29 Mohm and 4.5 Mohm at 1.4 V, ss, -40 C} 0 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MSR W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l210 lab=ENB}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l211 lab=RTOP}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l212 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1600 0 0 {name=MDS W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1570 0 0 {name=l213 lab=VDD}
+C {devices/lab_pin.sym} 180 1600 0 0 {name=l214 lab=ENB}
+C {devices/lab_pin.sym} 220 1630 0 0 {name=l215 lab=DTOP}
+C {devices/lab_pin.sym} 220 1600 0 0 {name=l216 lab=VDD}
+T {SENSE pull-up, against the 0.9 uA of MNR1 at most} 400 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=MSU W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1570 0 0 {name=l217 lab=VDD}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l218 lab=EN}
+C {devices/lab_pin.sym} 420 1630 0 0 {name=l219 lab=SENSE}
+C {devices/lab_pin.sym} 420 1600 0 0 {name=l220 lab=VDD}
+T {ENB in the ARMED gate: a third regular PMOS in series, and a pull-down beside MAN1 and MAN2} 600 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1600 0 0 {name=MAP0 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1570 0 0 {name=l221 lab=VDD}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=l222 lab=ENB}
+C {devices/lab_pin.sym} 620 1630 0 0 {name=l223 lab=ARMEDT}
+C {devices/lab_pin.sym} 620 1600 0 0 {name=l224 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1750 0 0 {name=MAN3 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1720 0 0 {name=l225 lab=ARMED}
+C {devices/lab_pin.sym} 780 1750 0 0 {name=l226 lab=ENB}
+C {devices/lab_pin.sym} 820 1780 0 0 {name=l227 lab=VSS}
+C {devices/lab_pin.sym} 820 1750 0 0 {name=l228 lab=VSS}
+T {DUMP pull-up while EN is low, so READY's MRD is fully on; regular and small, its n-well on STORE as MDP's} 2400 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1400 0 0 {name=MDU W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1370 0 0 {name=l230 lab=STORE}
+C {devices/lab_pin.sym} 2380 1400 0 0 {name=l231 lab=EN}
+C {devices/lab_pin.sym} 2420 1430 0 0 {name=l232 lab=DUMP}
+C {devices/lab_pin.sym} 2420 1400 0 0 {name=l233 lab=STORE}
