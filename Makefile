@@ -9,12 +9,12 @@ PYTHON := $(VENV)/bin/python
 BENCHES := startup ramps trim drift noise psrr ota_loop buffer_loop buffer_loads supply middle_arm model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout model deps check test signoff tap-sweep crossings mismatch datasheet clean
+.PHONY: all netlist layout model deps check test signoff tap-sweep crossings mismatch datasheet clean flow logic
 
-all: deps netlist layout model
+all: deps netlist layout model logic
 	signoff sim $(CONFIG) $(BENCHES) --corner tt
 
-check: deps netlist test signoff
+check: deps netlist logic test signoff
 
 deps: $(VENV)/installed
 
@@ -24,11 +24,11 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-test: deps netlist layout
+test: deps netlist layout logic
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a FAIL stops here
-signoff: deps netlist layout model
+signoff: deps netlist layout model logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 netlist: $(NETLISTS)
@@ -67,6 +67,38 @@ pictures: layout
 
 clean:
 	rm -rf build
+
+# the clock logic through the OpenROAD flow on sky130hd, every output under build/flow
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results
+ORFS := $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk PROJECT_ROOT=$(CURDIR) \
+	WORK_HOME=$(FLOW_WORK) RESULTS_DIR=$(FLOW_RESULTS) LOG_DIR=$(FLOW_WORK)/logs \
+	REPORTS_DIR=$(FLOW_WORK)/reports OBJECTS_DIR=$(FLOW_WORK)/objects
+
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+FLOW_CORNERS := slow:$(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib fast:$(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+flow: $(FLOW_WORK)/reports/timing.done
+
+# the flow's make lvs fails as installed, so only its DRC is run here; timing is reported once more
+# at each corner alone
+$(FLOW_WORK)/reports/timing.done: rtl/pawl_chop_clock.sv flow/config.mk flow/pawl_chop_clock.sdc flow/pdn.tcl flow/sta.tcl
+	rm -rf $(FLOW_RESULTS) $(FLOW_WORK)/logs $(FLOW_WORK)/reports $(FLOW_WORK)/objects
+	@mkdir -p $(FLOW_WORK)
+	$(ORFS) finish >$(FLOW_WORK)/flow.log 2>&1 || { tail -30 $(FLOW_WORK)/flow.log; exit 1; }
+	$(ORFS) drc >>$(FLOW_WORK)/flow.log 2>&1 || { tail -30 $(FLOW_WORK)/flow.log; exit 1; }
+	@for corner in $(FLOW_CORNERS); do \
+	  CORNER=$${corner%%:*} CORNER_LIB=$${corner#*:} RESULTS_DIR=$(FLOW_RESULTS) \
+	    openroad -exit -no_init -threads 1 flow/sta.tcl >$(FLOW_WORK)/reports/sta_$${corner%%:*}.rpt 2>&1 \
+	    || { tail -30 $(FLOW_WORK)/reports/sta_$${corner%%:*}.rpt; exit 1; }; \
+	done
+	touch $@
+
+# the final netlist as transistors, for every bench with CHOP low
+logic: build/flow/pawl_chop_clock.spice
+
+build/flow/pawl_chop_clock.spice: $(FLOW_WORK)/reports/timing.done scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py $(FLOW_RESULTS)/6_final.odb $@
 
 # drift against the middle-arm tap at tt, outside CI; the result is kept in doc/tap_sweep.csv
 tap-sweep: deps netlist

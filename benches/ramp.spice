@@ -1,5 +1,7 @@
 * supply and code pins ramp from zero in 10 us, drop out for 10 us at 100 us, and ramp again at 111 us
 .include code.spice
+* the clock logic as routed, made by make logic
+.include ../build/flow/pawl_chop_clock.spice
 .param ramp=10u drop=100u fall=1u gap=10u
 .param again='drop+fall+gap'
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd} {drop} {vdd} {drop+fall} 0 {again} 0 {again+ramp} {vdd})

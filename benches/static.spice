@@ -1,5 +1,7 @@
 * a steady supply through its source resistance, code pins at CMOS levels
 .include code.spice
+* the clock logic as routed, made by make logic
+.include ../build/flow/pawl_chop_clock.spice
 vsupply supply 0 {vdd}
 vtrim0 drive0 0 {bit0*vdd}
 vtrim1 drive1 0 {bit1*vdd}

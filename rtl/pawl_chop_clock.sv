@@ -8,9 +8,9 @@ module pawl_chop_clock (
     output logic       ph
 );
 
-    logic request, sync_clock, run_meta, run, divider_clock;
+    logic request, sync_clock, run_meta, run, divider_clock, wrap;
     logic [4:0] count;
-    logic [1:0] cdiv_meta, select;
+    logic [1:0] select;
 
     // run request, synchronised on falling edges of a clock that stops once run is high
     assign request = chop & en;
@@ -20,10 +20,10 @@ module pawl_chop_clock (
         if (!request) {run, run_meta} <= 2'b00;
         else {run, run_meta} <= {run_meta, 1'b1};
 
-    // run changes only while clk is low, so the gate passes whole pulses
+    // run rises only while clk is low, so the gate passes whole pulses
     assign divider_clock = clk & run;
 
-    // ripple divider: only the first stage runs at clk
+    // ripple divider
     always_ff @(posedge divider_clock or negedge run)
         if (!run) count[0] <= 1'b0;
         else count[0] <= ~count[0];
@@ -37,10 +37,13 @@ module pawl_chop_clock (
         end
     endgenerate
 
-    // the division changes only where the count wraps, where every tap is low
-    always_ff @(negedge count[4] or negedge run)
-        if (!run) {select, cdiv_meta} <= 4'b1111;
-        else {select, cdiv_meta} <= {cdiv_meta, cdiv};
+    // division select, taken as run rises and where the count wraps
+    // every tap is low at both edges and stays low for two clk periods after them, so ph cannot
+    // glitch on a late or metastable select, and one register is enough for the asynchronous cdiv
+    assign wrap = count[4] | ~run;
+
+    always_ff @(negedge wrap)
+        select <= cdiv;
 
     assign ph = select[1] ? (select[0] ? count[4] : count[3]) : (select[0] ? count[2] : count[1]);
 
