@@ -1,6 +1,7 @@
 pawl-bridge power_down: EN low for 100 us and for 200 ns on a steady supply, and EN rising part-way up a 100 us supply ramp, code 8
 .include ../spice/pawl_bridge.spice
 .include code.spice
+.include ../build/flow/pawl_chop_clock.spice
 xdut vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref pawl_bridge
 cload vref 0 10p
 
