@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := pawl_bridge_core pawl_mirror pawl_ota_pair pawl_ota_stages pawl_startup pawl_trim pawl_buffer
+CELLS := pawl_bridge_core pawl_mirror pawl_ota_pair pawl_chop pawl_ota_stages pawl_startup pawl_trim pawl_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pawl_bridge.toml
 VENV := build/venv
@@ -9,9 +9,9 @@ PYTHON := $(VENV)/bin/python
 BENCHES := startup ramps trim drift noise psrr ota_loop buffer_loop buffer_loads supply middle_arm model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout model deps check test signoff tap-sweep crossings mismatch datasheet clean
+.PHONY: all netlist layout model cosim deps check test signoff tap-sweep crossings mismatch datasheet clean
 
-all: deps netlist layout model
+all: deps netlist layout model cosim
 	signoff sim $(CONFIG) $(BENCHES) --corner tt
 
 check: deps netlist test signoff
@@ -28,7 +28,7 @@ test: deps netlist layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a FAIL stops here
-signoff: deps netlist layout model
+signoff: deps netlist layout model cosim
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 netlist: $(NETLISTS)
@@ -41,6 +41,15 @@ model: $(OSDI)
 $(OSDI): model/pawl_bridge.va
 	@mkdir -p build/osdi
 	openvaf $< -o $@
+
+# the clock logic for d_cosim, which transient benches with CHOP high load from $ROOT
+COSIM := build/cosim/pawl_chop_clock.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/pawl_chop_clock_cosim.sv rtl/pawl_chop_clock.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s pawl_chop_clock_cosim -o $@ $^
 
 # xschem comments out the top cell's .subckt lines, so they are restored for plain includes
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)

@@ -286,7 +286,7 @@ def mirror(bench, arm, vdd, name, celsius=CELSIUS):
 
 def ota_sweeps(bench, arm, bias, vdd, name, sweeps, celsius):
     lines = [f"vsupply vdd 0 {vdd}",
-             "xota vdd 0 pbias2 inp inm out kick pawl_ota",
+             "xota vdd 0 pbias2 inp inm out kick ph pawl_ota", "* choppers parked in phase 0", "rph ph 0 1k",
              "vpbias2 pbias2_held 0 1", "rpbias2 pbias2_held pbias2 10k",
              "vinp inp 0 0.6", "vdiff inp inm 0",
              "* KICK low, as the start-up leaves it",
@@ -426,7 +426,8 @@ xrp pbias2 0 0 sky130_fd_pr__res_high_po W=0.35 L={bias_l:.1f} mult=1 m=1
 xrq vdd cm 0 sky130_fd_pr__res_high_po W=1.41 L={PNP_BIAS_L} mult=1 m=1
 xq 0 0 cm sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 mult=1
 vnoise cm inp dc 0 ac 1
-xota vdd 0 pbias2 inp out out 0 pawl_ota"""
+xota vdd 0 pbias2 inp out out 0 ph pawl_ota
+rph ph 0 1k"""
     return noise_at(bench, "ota", body, "xota")
 
 

@@ -10,7 +10,8 @@ xloops VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 EN CHOP CLK CDIV0 CDIV1 VREF NGATE NGATE 
 .subckt pawl_bridge_loops VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 EN CHOP CLK CDIV0 CDIV1 VREF OTAOUT NGATE FEEDBACK
 xcore X Y A B P VSS pawl_bridge_core
 xmirror VDD VSS NGATE PBIAS X Y A B NBIAS PBIAS2 pawl_mirror
-xota VDD VSS PBIAS2 X Y OTAOUT KICK pawl_ota
+xota VDD VSS PBIAS2 X Y OTAOUT KICK PH pawl_ota
+xclock VDD VSS CLK CDIV0 CDIV1 CHOP EN PH pawl_chop_clock
 xstartup VDD VSS PBIAS NBIAS P NGATE READY KICK pawl_startup
 xtrim VDD VSS P TRIM0 TRIM1 TRIM2 TRIM3 TAP pawl_trim
 xbuffer VDD VSS NBIAS TAP FEEDBACK VREF READY pawl_buffer

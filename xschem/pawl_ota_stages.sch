@@ -11,6 +11,8 @@ C {devices/ipin.sym} -600 -220 0 0 {name=p3 lab=PBIAS2}
 C {devices/iopin.sym} -600 -180 0 0 {name=p4 lab=TAIL}
 C {devices/iopin.sym} -600 -140 0 0 {name=p5 lab=D1}
 C {devices/iopin.sym} -600 -100 0 0 {name=p6 lab=D2}
+C {devices/iopin.sym} -600 20 0 0 {name=p9 lab=MIRROR}
+C {devices/iopin.sym} -600 60 0 0 {name=p10 lab=FIRST}
 C {devices/opin.sym} -600 -60 0 0 {name=p7 lab=OUT}
 C {devices/ipin.sym} -600 -20 0 0 {name=p8 lab=KICK}
 T {tail} -300 -400 0 0 0.2 0.2 {}
@@ -23,12 +25,12 @@ T {four pbias2 units, vdsat 85 mv at 8 ua} -300 -240 0 0 0.2 0.2 {}
 T {mirror load} -300 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 0 0 0 {name=M3 W=32 L=4 nf=1 mult=4 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -30 0 1 {name=l5 lab=D1}
-C {devices/lab_pin.sym} -320 0 0 0 {name=l6 lab=D1}
+C {devices/lab_pin.sym} -320 0 0 0 {name=l6 lab=MIRROR}
 C {devices/lab_pin.sym} -280 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -280 0 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M4 W=32 L=4 nf=1 mult=4 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=D2}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=D1}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=MIRROR}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=VSS}
 T {lvt and w/l 32 near weak inversion: d1 sits about 0.3 v, so the pair keeps 50 mv} -300 60 0 0 0.2 0.2 {}
@@ -43,19 +45,20 @@ C {devices/lab_pin.sym} 320 -300 0 1 {name=l16 lab=VDD}
 T {one pbias2 unit, 2 ua} 300 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M5 W=32 L=4 nf=1 mult=2 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l17 lab=OUT}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l18 lab=D2}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l18 lab=FIRST}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l20 lab=VSS}
 T {half of M3 at half the current, so d2 sits at d1} 300 60 0 0 0.2 0.2 {}
+T {the gates sit on MIRROR and FIRST, which pawl_chop connects to D1 and D2 in turn} 300 85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=M7 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {devices/lab_pin.sym} 320 220 0 1 {name=l21 lab=D2}
+C {devices/lab_pin.sym} 320 220 0 1 {name=l21 lab=FIRST}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l22 lab=KICK}
 C {devices/lab_pin.sym} 320 280 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 320 250 0 1 {name=l24 lab=VSS}
-T {start-up: while KICK is high M7 holds d2 low, so M5 lets the kick raise NGATE} 300 310 0 0 0.2 0.2 {}
+T {start-up: while KICK is high M7 holds FIRST low, so M5 lets the kick raise NGATE} 300 310 0 0 0.2 0.2 {}
 T {compensation} 700 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 -250 0 0 {name=R1 W=1.41 L=162.64 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 -280 0 0 {name=l25 lab=D2}
+C {devices/lab_pin.sym} 700 -280 0 0 {name=l25 lab=FIRST}
 C {devices/lab_pin.sym} 700 -220 0 0 {name=l26 lab=Z}
 C {devices/lab_pin.sym} 680 -250 0 0 {name=l27 lab=VSS}
 T {37.7 kohm, just above 1 / gm of M5} 740 -300 0 0 0.2 0.2 {}

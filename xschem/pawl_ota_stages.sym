@@ -14,7 +14,9 @@ B 5 -152.5 -22.5 -147.5 -17.5 {name=PBIAS2 dir=in}
 B 5 -152.5 -2.5 -147.5 2.5 {name=TAIL dir=inout}
 B 5 147.5 -42.5 152.5 -37.5 {name=D1 dir=inout}
 B 5 147.5 -22.5 152.5 -17.5 {name=D2 dir=inout}
-B 5 147.5 -2.5 152.5 2.5 {name=OUT dir=out}
+B 5 147.5 -2.5 152.5 2.5 {name=MIRROR dir=inout}
+B 5 147.5 17.5 152.5 22.5 {name=FIRST dir=inout}
+B 5 147.5 37.5 152.5 42.5 {name=OUT dir=out}
 B 5 -152.5 37.5 -147.5 42.5 {name=KICK dir=in}
 L 4 -150 -40 -130 -40 {}
 T {VDD} -125 -46 0 0 0.2 0.2 {}
@@ -31,6 +33,10 @@ T {D1} 125 -46 0 1 0.2 0.2 {}
 L 4 130 -20 150 -20 {}
 T {D2} 125 -26 0 1 0.2 0.2 {}
 L 4 130 0 150 0 {}
-T {OUT} 125 -6 0 1 0.2 0.2 {}
+T {MIRROR} 125 -6 0 1 0.2 0.2 {}
+L 4 130 20 150 20 {}
+T {FIRST} 125 14 0 1 0.2 0.2 {}
+L 4 130 40 150 40 {}
+T {OUT} 125 34 0 1 0.2 0.2 {}
 T {@symname} -60 -80 0 0 0.2 0.2 {}
 T {@name} -60 65 0 0 0.2 0.2 {}

@@ -1,0 +1,136 @@
+"""Chop bench: the whole reference chopped, with a known offset inside the chopped path.
+
+signoff runs this once a corner as the command of the bench "chop". Each transient is an ngspice
+process of its own, since the clock logic's VVP runs once a process. The offset source sits between
+pawl_chop's output and the pair's + gate, in a copy of pawl_ota that only this bench uses.
+"""
+
+import os
+import re
+from pathlib import Path
+
+from . import MeasurementError, run
+from . import chopping, settling
+from .model_bench import ROOT, Bench
+from .waveform import read
+
+OFFSET = 3e-3
+POINTS_A_CLOCK = 20
+# longest internal step; the clock's edges and the phases add their own points
+STEPS_A_CLOCK = 4
+# CLK and CDIV1, CDIV0 of each case: 40 MHz / 16 and 32 MHz / 32
+FAST = (40e6, 1, 0)
+SLOW = (32e6, 1, 1)
+OFFSET_RUN = 36e-6
+OFFSET_WINDOW = (24e-6, 36e-6)
+RAMP = 10e-6
+RAMP_RUN = 60e-6
+RIPPLE_WINDOW = (45e-6, 60e-6)
+PHASE = "v(xdut.xloops.ph)"
+
+
+def bridge_text():
+    """The top level without its pawl_ota, whose copy with the offset source takes its place."""
+    text = (ROOT / "spice/pawl_bridge.spice").read_text()
+    kept = re.sub(r"(?im)^\.include\s+pawl_ota\.spice\s*$", "", text)
+    if kept == text:
+        raise MeasurementError("spice/pawl_bridge.spice no longer includes pawl_ota.spice")
+    return kept
+
+
+def ota_with_offset():
+    """pawl_ota with a source of {offset} from pawl_chop's GP to the pair's + gate."""
+    text = (ROOT / "spice/pawl_ota.spice").read_text()
+    pair = re.search(r"(?im)^(xpair\s+)GP(\s+GM\s.*)$", text)
+    if not pair:
+        raise MeasurementError("pawl_ota's pair no longer takes GP and GM from pawl_chop")
+    return text.replace(pair[0], f"voffset GPAIR GP dc {{offset}}\n{pair[1]}GPAIR{pair[2]}")
+
+
+def clock_logic(folder):
+    """The cosim definition of the logic, its VVP linked into the run folder."""
+    vvp = ROOT / "build/cosim/pawl_chop_clock.vvp"
+    if not vvp.is_file():
+        raise MeasurementError(f"{vvp} is not built; run make first")
+    link = Path(folder) / "pawl_chop_clock.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    text = (ROOT / "spice/pawl_chop_clock_cosim.spice").read_text()
+    # ngspice lowers the case of a path in sim_args, so the VVP is named from the run folder
+    return re.sub(r'sim_args=\["\$ROOT/build/cosim/pawl_chop_clock\.vvp"\]', 'sim_args=["./pawl_chop_clock.vvp"]', text)
+
+
+def sources(clock, cdiv1, cdiv0, ramp):
+    rise = 0.04 / clock
+    shape = f"pwl(0 0 {ramp:g} {{vdd}})" if ramp else "dc {vdd}"
+    lines = [f".include {ROOT / 'benches/code.spice'}",
+             f"vsupply supply 0 {shape}"]
+    for bit in range(4):
+        level = f"{{bit{bit}*vdd}}"
+        lines.append(f"vtrim{bit} drive{bit} 0 " + (f"pwl(0 0 {ramp:g} {level})" if ramp else level))
+    # CHOP rises after the supply, so the logic sees its request rise from low
+    chop = f"pwl(0 0 {ramp + 0.1e-6:g} 0 {ramp + 0.2e-6:g} {{vdd}})"
+    lines += ["* EN with the supply, CHOP high once the supply is up",
+              "ven drive_en supply 0", f"vchop drive_chop 0 {chop}",
+              f"vclk drive_clk 0 pulse(0 {{vdd}} {rise:g} {rise:g} {rise:g} {0.5 / clock - rise:g} {1 / clock:g})",
+              f"vcdiv0 drive_cdiv0 0 {{{cdiv0}*vdd}}", f"vcdiv1 drive_cdiv1 0 {{{cdiv1}*vdd}}"]
+    return "\n".join(lines)
+
+
+def transient(bench, folder, name, offset, case, ramp, stop):
+    clock, cdiv1, cdiv0 = case
+    body = f"""{bridge_text()}
+{ota_with_offset()}
+{clock_logic(folder)}
+.param offset={offset:g}
+{sources(clock, cdiv1, cdiv0, ramp)}
+xdut vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref pawl_bridge
+cload vref 0 10p
+
+.control
+save v(vref) {PHASE} i(vsupply)
+tran {1 / clock / POINTS_A_CLOCK:.4g} {stop:g} 0 {1 / clock / STEPS_A_CLOCK:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.data v(vref) {PHASE} i(vsupply)
+.endc"""
+    bench.run(name, f"pawl-bridge chop: {name}", body, ota=False)
+    return bench.data(f"{name}.data")
+
+
+def periods(waveform, vdd, window):
+    return chopping.whole_periods(chopping.rising_edges(waveform.scale, waveform.vector(PHASE), vdd / 2), *window)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    bench = Bench(folder, header, netlist)
+
+    # offset gain and supply current at 2.5 MHz, from a steady supply
+    found = {}
+    for sign in (1, -1):
+        waveform = transient(bench, folder, f"offset_{'plus' if sign > 0 else 'minus'}", sign * OFFSET, FAST, 0,
+                             OFFSET_RUN)
+        edges = periods(waveform, vdd, OFFSET_WINDOW)
+        found[sign] = chopping.average(waveform.scale, waveform.vector("v(vref)"), edges)
+        if sign > 0:
+            idd = -chopping.average(waveform.scale, waveform.vector("i(vsupply)"), edges)
+    gain = chopping.offset_gain(found[1], found[-1], OFFSET, -OFFSET)
+
+    # ripple at 1 MHz and settling, from a 10 us supply ramp
+    waveform = transient(bench, folder, "ramp", OFFSET, SLOW, RAMP, RAMP_RUN)
+    edges = periods(waveform, vdd, RIPPLE_WINDOW)
+    vref = waveform.vector("v(vref)")
+    ripple = chopping.ripple(waveform.scale, vref, edges)
+    settle, _ = settling.settle(waveform.scale, vref, 0.0, float(edges[-1]), level=1.0)
+
+    return [("offset_gain", abs(gain)), ("vref_plus_v", found[1]), ("vref_minus_v", found[-1]),
+            ("ripple_mv_pp", ripple * 1e3), ("settle_us", settle), ("idd_analog_ua", idd * 1e6)]
+
+
+if __name__ == "__main__":
+    raise SystemExit(run(main, "pawl.chop_bench"))

@@ -31,8 +31,9 @@ VDD ──┬──────────────┬───────�
 | pawl_bridge_core | xschem; drawn, layout/pawl_bridge_core.tcl | Q1, Q2 (24 units), Q3 of pnp_05v5_W3p40L3p40; R1 2, RD 9, RB 26, RMA 10 and RMB 122 units of res_high_po, W 1.41 L 44.75 (10.6 kOhm) |
 | pawl_mirror | xschem | PBIAS diode and arm sources (pfet_01v8_lvt units, W 64 L 8), MN0 with RS = 100 kOhm, NBIAS and PBIAS2 |
 | pawl_ota_pair | xschem; drawn, layout/pawl_ota_pair.tcl | pfet_01v8_lvt pair, W 500 L 0.5 a side, ABBA with dummies, n-well on the tail |
-| pawl_ota_stages | xschem | 8 uA tail, nfet_01v8_lvt mirror load W 32 L 4, NMOS second stage, 12.9 pF Miller capacitor in eight MIM units with a 37.7 kOhm nulling resistor, the start-up's hold on D2 |
-| pawl_ota | SPICE | pawl_ota_pair + pawl_ota_stages |
+| pawl_chop | xschem | input chopper from X and Y to the pair's gates and output chopper from the pair's drains to the load mirror's gate and the first stage's output, each four transmission gates of nfet_01v8_lvt W 4 L 0.15 and pfet_01v8_lvt W 2 L 0.35; drivers that make two non-overlapping phases (about 1 ns apart) from PH and rest in phase 0 while PH is low |
+| pawl_ota_stages | xschem | 8 uA tail, nfet_01v8_lvt mirror load W 32 L 4 with its gate on MIRROR, NMOS second stage on FIRST, 12.9 pF Miller capacitor in eight MIM units with a 37.7 kOhm nulling resistor, the start-up's hold on FIRST |
+| pawl_ota | SPICE | pawl_ota_pair + pawl_chop + pawl_ota_stages; the mirror load sits inside the choppers, so its offset and flicker are chopped with the pair's |
 | pawl_startup | xschem | a one-unit copy of the core current against a reference of 61 res_high_po units at W 0.69, a supply comparator with hysteresis, a delay and a collapse detector, READY squared by two inverters, the kick on NGATE, and KICK |
 | pawl_trim | xschem | 16.1 MOhm string of res_high_po units at W 0.35 L 89 (steps and bottom alike), 16 taps, four levels of transmission gates with their wells on their outputs, 2 pF on TAP in two MIM units |
 | pawl_buffer | xschem | nfet_01v8_lvt pair W 20 L 2 on a 4 uA tail, PMOS second stage behind a source switch, 1.8 pF Miller capacitor with 26.6 kOhm, 16 uA output sink also driven from the first stage above about 600 kHz, 10.9 pF of MIM on VREF, clamp on VREF until READY and a late release of the first stage |
