@@ -1,4 +1,5 @@
 * supply and code pins ramp from zero in 10 us, drop out for 10 us at 100 us, and ramp again at 111 us
+.include ../build/flow/pawl_chop_clock.spice
 .include code.spice
 .param ramp=10u drop=100u fall=1u gap=10u
 .param again='drop+fall+gap'

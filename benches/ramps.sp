@@ -1,6 +1,7 @@
 pawl-bridge ramps: supply ramps from zero of 1 us to 10 ms, 10 us dropouts to 1.2 V and 0.9 V, READY's trip points, code 8
 .include ../spice/pawl_bridge.spice
 .include code.spice
+.include ../build/flow/pawl_chop_clock.spice
 xdut vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref pawl_bridge
 cload vref 0 10p
 

@@ -1,4 +1,5 @@
 * a steady supply through its source resistance, code pins at CMOS levels
+.include ../build/flow/pawl_chop_clock.spice
 .include code.spice
 vsupply supply 0 {vdd}
 vtrim0 drive0 0 {bit0*vdd}

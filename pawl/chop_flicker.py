@@ -21,8 +21,8 @@ SEED = 20240
 NOISE_STEP = 1e-6
 RECORD = 2.2e-3
 SETTLE = 0.2e-3
-# CLK 10 MHz divided by 4: 2.5 MHz with few clock edges to follow
-CLOCK = 10e6
+# CLK 4 MHz divided by 4: 1 MHz, the lowest chopping frequency, with the fewest clock edges to follow
+CLOCK = 4e6
 POINTS_A_CLOCK = 20
 STEPS_A_CLOCK = 4
 BIN = 2e-6

@@ -174,6 +174,7 @@ xbottom bottom 0 0 {res} W={values['string_w']} L={values['bottom_l']} mult=1 m=
 def reference(bench, other):
     body = f"""{trim_sources(8)}
 .include {ROOT / 'spice/pawl_bridge.spice'}
+.include {ROOT / 'build/flow/pawl_chop_clock.spice'}
 xdut vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref pawl_bridge
 cload vref 0 10p
 
