@@ -1,4 +1,5 @@
 * a steady supply through its source resistance, code pins at CMOS levels
+.include ../build/flow/pawl_chop_clock.spice
 .include code.spice
 * the clock logic as routed, made by make logic
 .include ../build/flow/pawl_chop_clock.spice
