@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError, run
-from . import model_fit, schematic
+from . import chopping, cosim, model_fit, schematic
 from .waveform import read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +31,17 @@ OTA_COARSE = "dc vdiff -0.01 0.01 0.0001"
 OTA_FINE_SPAN = 150e-6
 OTA_FINE_STEP = 5e-6
 LOOP_SWEEP = "ac dec 20 10 10meg"
+# chopped OTA block: CLK 40 MHz divided by 16, the fastest chopping allowed, three temperatures
+CHOP_CLOCK = 40e6
+CHOP_CDIV = (1, 0)
+CHOP_CELSIUS = np.array([-40.0, 27.0, 85.0])
+CHOP_RUN = 8e-6
+CHOP_WINDOW = (1e-6, 8e-6)
+CHOP_STEP = 0.5e-3
+# pushed into VREF with EN low to read the hold device's resistance
+OFF_PUSH = 10e-6
+# OUT parked at the swept offset against NGATE: the swept crossing's step times the OTA's gain
+PARKED_AGREEMENT = 0.05
 # each held drain of the mirror, its holding source and its own device
 MIRROR_ARMS = (("x", "vhx", "xmpx"), ("y", "vhy", "xmpy"), ("a", "vha", "xmpa"), ("b", "vhb", "xmpb"))
 
@@ -326,6 +337,66 @@ def ota(bench, arm, bias, vdd, name, celsius=CELSIUS):
     return np.array(offsets), np.array(gains)
 
 
+def ota_chopped_run(bench, arm, bias, swept, vdd, name, temperature, step):
+    """One transient of the OTA alone, open, chopped: the drift of OUT's average over whole periods.
+
+    V(INP) - V(INM) starts at the swept offset, so the operating point puts OUT at the mirror's NGATE
+    with the choppers parked, and steps by step as chopping starts. OUT then integrates the difference
+    from the chopped offset on the Miller capacitor. Each run is a process of its own, since the clock
+    logic's VVP runs once a process.
+    """
+    x = float(np.interp(temperature, CELSIUS, arm["x"]))
+    ngate = float(np.interp(temperature, CELSIUS, bias["ngate"]))
+    pbias2 = float(np.interp(temperature, CELSIUS, bias["pbias2"]))
+    start = x - float(np.interp(temperature, CELSIUS, swept))
+    edge = 0.04 / CHOP_CLOCK
+    cdiv1, cdiv0 = CHOP_CDIV
+    lines = [cosim.clock_logic(bench.folder),
+             f"vsupply vdd 0 {vdd}",
+             "xota vdd 0 pbias2 inp inm out kick ph pawl_ota",
+             "xclock vdd 0 clk cdiv0 cdiv1 chop en ph pawl_chop_clock",
+             f"vclk clk_drive 0 pulse(0 {vdd} {edge:g} {edge:g} {edge:g} {0.5 / CHOP_CLOCK - edge:g} {1 / CHOP_CLOCK:g})",
+             "rclk clk_drive clk 50",
+             "* CHOP rises after the start, so the logic sees its request rise from low",
+             f"vchop chop_drive 0 pwl(0 0 0.1u 0 0.2u {vdd})", "rchop chop_drive chop 1k",
+             f"ven en_drive 0 {vdd}", "ren en_drive en 1k",
+             f"vcdiv0 cdiv0_drive 0 {vdd * cdiv0}", "rcdiv0 cdiv0_drive cdiv0 1k",
+             f"vcdiv1 cdiv1_drive 0 {vdd * cdiv1}", "rcdiv1 cdiv1_drive cdiv1 1k",
+             f"vpbias2 pbias2_held 0 {pbias2:.6f}", "rpbias2 pbias2_held pbias2 10k",
+             f"vinp inp 0 {x:.6f}", f"vinm inm 0 pwl(0 {start:.7f} 0.2u {start:.7f} 0.25u {start - step:.7f})",
+             "rkick kick 0 100k",
+             f"xload pbias out ns 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 {JUNCTIONS} mult=1 m=1",
+             "xrs 0 ns 0 sky130_fd_pr__res_high_po W=1.41 L=435 mult=1 m=1",
+             f"vpbias pbias 0 {vdd - 0.75:.3f}", "cwngate out 0 20f", "",
+             ".control", f"option temp={temperature:g}", SAVE.strip(), "save v(out) v(ph)",
+             f"tran {1 / CHOP_CLOCK / 20:.4g} {CHOP_RUN:g} 0 {1 / CHOP_CLOCK / 4:.4g}",
+             f"wrdata {name}.data v(out) v(ph)", ".endc"]
+    bench.run(name, "pawl-bridge model block: the OTA alone with its loads, chopped by the clock logic",
+              "\n".join(lines))
+    waveform = bench.data(f"{name}.data")
+    out = waveform.vector("v(out)")
+    if abs(out[0] - ngate) > PARKED_AGREEMENT:
+        raise MeasurementError(f"{name}: OUT starts at {out[0]:.4f} V, not at NGATE's {ngate:.4f} V, "
+                               "so the swept offset does not hold the OTA parked")
+    edges = chopping.whole_periods(chopping.rising_edges(waveform.scale, waveform.vector("v(ph)"), vdd / 2),
+                                   *CHOP_WINDOW)
+    middles = 0.5 * (edges[:-1] + edges[1:])
+    averages = [chopping.average(waveform.scale, out, pair) for pair in zip(edges[:-1], edges[1:])]
+    return float(np.polyfit(middles, averages, 1)[0])
+
+
+def ota_chopped(bench, arm, bias, swept, vdd):
+    """The chopped OTA's offset at three temperatures: the input step at which OUT's average holds still."""
+    offsets = []
+    for index, temperature in enumerate(CHOP_CELSIUS):
+        still = ota_chopped_run(bench, arm, bias, swept, vdd, f"ota_chopped_{index}", temperature, 0.0)
+        stepped = ota_chopped_run(bench, arm, bias, swept, vdd, f"ota_chopped_step_{index}", temperature, CHOP_STEP)
+        if stepped <= still:
+            raise MeasurementError(f"at {temperature:g} C OUT's drift does not rise with the input step")
+        offsets.append(float(np.interp(temperature, CELSIUS, swept)) - still * CHOP_STEP / (stepped - still))
+    return np.array(offsets)
+
+
 def tap_filter(bench, values, parameters, code, p_volts):
     """pawl_trim at the code, P driven and TAP loaded by the buffer's input, TAP's pole; the Thevenin
     resistance from the fitted segments."""
@@ -393,6 +464,27 @@ def buffer(bench, vdd, name="buffer"):
     bench.run(name, "pawl-bridge model block: the buffer as a follower with 10 pF", body)
     run = bench.data(f"{name}.data")
     return run.vectors["v(out)"] - run.vectors["v(in)"]
+
+
+def buffer_off(bench, vdd):
+    """The buffer with EN low: VREF's resistance to VSS, from a small current pushed into it."""
+    body = buffer_body(vdd).replace("xbuffer vdd 0 nbias in out out vdd vdd pawl_buffer",
+                                    "xbuffer vdd 0 nbias in out out vdd 0 pawl_buffer")
+    if body == buffer_body(vdd):
+        raise MeasurementError("the buffer block no longer holds the instance that EN low is set on")
+    body += f"""
+ipush 0 out {OFF_PUSH:g}
+
+.control
+option temp=$temp
+op
+print v(out)
+.endc"""
+    log = bench.run("buffer_off", "pawl-bridge model block: the buffer with EN low, a current pushed into VREF", body)
+    volts = printed(log, "v(out)")
+    if not 0 < volts < 0.1:
+        raise MeasurementError(f"VREF sits at {volts:.4g} V with EN low and {OFF_PUSH:g} A pushed in")
+    return volts / OFF_PUSH
 
 
 def noise_at(bench, name, body, instance):
@@ -568,7 +660,7 @@ def block_fit(bench, values, vdd):
     parameters.update(mirror_noise(bench, parameters, mirror_runs[vdd], vdd, celsius))
     parameters.update(loop_fit(bench, parameters, arm, mirror_runs[vdd], ota_runs[vdd][0], vdd, celsius))
     gain = float(np.interp(model_fit.TNOM, CELSIUS, ota_runs[vdd][1]))
-    return parameters, arm, gain
+    return parameters, arm, gain, mirror_runs[vdd], ota_runs[vdd][0]
 
 
 def model(bench, parameters, code, other):
@@ -613,7 +705,10 @@ def main():
     bench = Bench(folder, header, netlist)
     values = design()
 
-    parameters, arm, gain = block_fit(bench, values, vdd)
+    parameters, arm, gain, bias, offsets = block_fit(bench, values, vdd)
+    chopped = ota_chopped(bench, arm, bias, offsets, vdd)
+    for order, value in enumerate(model_fit.quadratic(CHOP_CELSIUS, chopped)):
+        parameters[f"vos_chop{order}"] = value
     reference_run, reference_other, code, noise = reference(bench, other)
     corner_index = int(np.argmin(np.abs(CELSIUS - float(os.environ.get("SIGNOFF_TEMP", model_fit.TNOM)))))
     p_volts = float(arm["b"][corner_index] + (arm["a"][corner_index] - arm["b"][corner_index])
@@ -621,6 +716,7 @@ def main():
     parameters["tap_c"], pole = tap_filter(bench, values, parameters, code, p_volts)
     parameters["ota_white"], parameters["ota_flicker"] = ota_noise(bench, vdd)
     parameters["buffer_white"], parameters["buffer_flicker"] = buffer_noise(bench, vdd)
+    parameters["off_r"] = buffer_off(bench, vdd)
     model_run, model_other, model_noise = model(bench, parameters, code, other)
 
     error = difference(reference_run, model_run)
@@ -638,6 +734,8 @@ def main():
                ("noise_diff_pct", (model_noise - noise) / noise * 100),
                ("eg", parameters["eg"]), ("xti", parameters["xti"]), ("nf", parameters["nf"]),
                ("nf1_ppm", parameters["nf1"] * 1e6), ("vos0_mv", parameters["vos0"] * 1e3),
+               ("vos_chop0_uv", parameters["vos_chop0"] * 1e6),
+               ("off_kohm", parameters["off_r"] / 1e3),
                ("ota_gain_db", 20 * math.log10(abs(gain))), ("y_ratio0", parameters["y_ratio0"]),
                ("a_ratio0", parameters["a_ratio0"]), ("b_ratio0", parameters["b_ratio0"]),
                ("buffer_vos0_mv", parameters["buffer_vos0"] * 1e3), ("tap_pole_khz", pole / 1e3),

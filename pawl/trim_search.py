@@ -298,7 +298,7 @@ def main():
     bench = blocks.Bench(folder, header, netlist)
     values = blocks.design()
 
-    nominal, _, _ = blocks.block_fit(bench, values, vdd)
+    nominal, *_ = blocks.block_fit(bench, values, vdd)
     arm = blocks.arms(nominal, np.array([float(TRIM_TEMP)]))
     base = sample_blocks(folder, header, netlist, values, vdd, arm)
     draws = [sample_blocks(folder, header, netlist, values, vdd, arm, seed) for seed in BLOCK_SEEDS]
