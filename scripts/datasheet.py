@@ -38,7 +38,7 @@ DRAWN = ("pawl_bridge_core", "pawl_ota_pair")
 LIMIT = 150_000
 SIZE = (6.4, 4.2)  # inches at 100 dpi: 640 x 420 px
 
-MODEL_COLUMNS = ("temp_c", "vref_extracted_v", "vref_model_v")
+MODEL_COLUMNS = ("temp_c", "vref_extracted_v", "vref_model_v", "vref_extracted_other_vdd_v", "vref_model_other_vdd_v")
 MISMATCH_COLUMNS = ("seed", "vref_code8_v", "code", "vref_trimmed_v", "status")
 SEARCH_COLUMNS = ("sample", "vref_code8_v", "code", "vref_trimmed_v")
 # trim_codes runs at 27 C at every corner, as the trim bench's row says with at = {temp = 27}

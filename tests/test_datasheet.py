@@ -84,7 +84,8 @@ def test_trim_codes_refuses_other_codes(tmp_path, scale, codes):
 
 # CSV files
 
-MODEL = "temp_c,vref_extracted_v,vref_model_v\n-40,0.998,0.9985\n27,1.0,1.0004\n85,0.997,0.9968\n"
+HEADER = "temp_c,vref_extracted_v,vref_model_v,vref_extracted_other_vdd_v,vref_model_other_vdd_v"
+MODEL = HEADER + "\n-40,0.998,0.9985,0.9981,0.9986\n27,1.0,1.0004,1.0001,1.0005\n85,0.997,0.9968,0.9971,0.9969\n"
 
 
 def test_table_gives_the_columns(tmp_path):
@@ -98,8 +99,8 @@ def test_table_gives_the_columns(tmp_path):
 @pytest.mark.parametrize("text", [
     "",
     "temp_c,vref_extracted_v\n-40,0.998\n85,0.997\n",
-    "temp_c,vref_model_v,vref_extracted_v\n-40,0.998,0.9985\n85,0.997,0.9968\n",
-    "temp_c,vref_extracted_v,vref_model_v\n-40,0.998,0.9985\n",
+    MODEL.replace("vref_extracted_v,vref_model_v", "vref_model_v,vref_extracted_v"),
+    HEADER + "\n-40,0.998,0.9985,0.9981,0.9986\n",
     MODEL.replace("0.9985", "x"),
     MODEL.replace("0.9985", "nan"),
     MODEL.replace("0.9985", ""),
