@@ -39,6 +39,8 @@ LIMIT = 150_000
 SIZE = (6.4, 4.2)  # inches at 100 dpi: 640 x 420 px
 
 MODEL_COLUMNS = ("temp_c", "vref_extracted_v", "vref_model_v", "vref_extracted_other_vdd_v", "vref_model_other_vdd_v")
+# the power_down bench's EN falls at 80 us
+WAKE_FROM = 70e-6
 MISMATCH_COLUMNS = ("seed", "vref_code8_v", "code", "vref_trimmed_v", "status")
 SEARCH_COLUMNS = ("sample", "vref_code8_v", "code", "vref_trimmed_v")
 # trim_codes runs at 27 C at every corner, as the trim bench's row says with at = {temp = 27}
@@ -245,6 +247,21 @@ def draw_startup(runs):
     save(fig, "datasheet_startup.png")
 
 
+def draw_wake(runs):
+    fig, axes = figure("Wake-up: EN low for 100 us, then a 200 ns low pulse, code 8")
+    for index, corner in enumerate(("tt", "slow_cold")):
+        time, vref, enable = wave(written(runs["power_down", corner], "power_down", "power_down_steady.data"),
+                                  "time", "v(vref)", "v(en)")
+        shown = time >= WAKE_FROM
+        axes.plot(time[shown] * 1e6, enable[shown], color=f"C{index}", alpha=0.4, linewidth=1, label=f"EN {corner}")
+        axes.plot(time[shown] * 1e6, vref[shown], color=f"C{index}", label=f"VREF {corner}")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("voltage (V)")
+    axes.legend(fontsize=8)
+    caption(axes, "signoff sim power_down --corner tt and slow_cold, extracted core and pair, clock logic as routed")
+    save(fig, "datasheet_wake.png")
+
+
 RAMPS = (("ramp_1us", "1 us"), ("ramp_100us", "100 us"), ("ramp_1ms", "1 ms"), ("ramp_10ms", "10 ms"))
 
 
@@ -311,6 +328,7 @@ def main():
     jobs = [(bench, corner) for corner in CORNERS for bench in ("drift", "psrr", "trim_codes", "model")]
     jobs += [("startup", corner) for corner in ("tt", "slow_cold")]
     jobs += [("ramps", corner) for corner in ("tt", "fast_hot")]
+    jobs += [("power_down", corner) for corner in ("tt", "slow_cold")]
     jobs += [("noise_spectrum", corner) for corner in ("tt", "fast_hot")]
     jobs += [("trim_search", "tt")]
     try:
@@ -342,6 +360,7 @@ def main():
         draw_psrr(runs)
         draw_startup(runs)
         draw_ramps(runs)
+        draw_wake(runs)
         draw_trim(runs)
         draw_mismatch(runs)
     except DatasheetError as error:
