@@ -623,6 +623,73 @@ VREF stays under 15 mV while VDD is under 0.8 V on every ramp (ramps.low_vdd_v, 
 released kick leaks at most 46 fA into NGATE (startup.kick_leak_na, fs_hot). The 10 ms ramp runs with its
 own maximum step of 1 us; on that ramp a 50 ns step gave the overshoot within 0.02% of it (doc/notes.rst).
 
+Power-down
+----------
+
+EN low turns off every branch. In pawl_mirror it ties PBIAS and PBIAS2 to VDD and NBIAS and NGATE to VSS,
+so the arm sources, the OTA's tail and the buffer's bias carry no current. In pawl_startup it opens the
+reference string and the supply divider, holds the copy of the core current off and pulls READY low, so
+the start-up is armed again. In pawl_buffer it opens the output stage's source switch and closes the clamp
+on VREF. The clock logic's gate stays shut while EN is low, so the logic draws only leakage. Each block
+has its own inverter for EN, so the pin drives only gates.
+
+The power_down bench (code 8, 10 pF on VREF, clock logic as routed) lets the reference settle, takes EN low
+for 100 us, then high, then low for 200 ns, and in a second run raises EN as a 100 us supply ramp passes
+1.0 V. The off current is the supply current averaged from 70 to 95% of the 100 us off period of the
+transient, so no branch is judged from an operating point. Wake-up is the time from EN rising (on the ramp,
+from the later of EN rising and VDD passing 1.62 V) until VREF stays within 1% of its final value.
+From run P:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - off current
+     - VREF 10 us after EN falls
+     - wake after 100 us off
+     - wake after 200 ns off
+     - wake on the ramp
+     - overshoot
+   * - tt
+     - 1.6 nA
+     - under 1 uV
+     - 13.4 us
+     - 12.6 us
+     - 4.2 us
+     - 0.27%
+   * - slow_cold
+     - 0.7 nA
+     - under 1 uV
+     - 20.3 us
+     - 19.1 us
+     - 8.7 us
+     - 0.69%
+   * - slow_hot
+     - 3.7 nA
+     - under 1 uV
+     - 18.5 us
+     - 17.2 us
+     - 6.3 us
+     - 0.07%
+   * - fast_hot
+     - 151 nA
+     - under 1 uV
+     - 10.5 us
+     - 9.9 us
+     - 2.2 us
+     - 0.16%
+   * - fs_hot
+     - 158 nA
+     - under 1 uV
+     - 11.6 us
+     - 10.9 us
+     - 2.4 us
+     - 0.02%
+
+The rows are at most 1 uA off, 10 mV on VREF while off, 30 us to wake and 1% of overshoot (own rows). A
+200 ns low pulse costs nearly a full wake-up (12.6 against 13.4 us at tt), because the clamp empties VREF
+and the start-up re-arms within it.
+
 Loads
 -----
 

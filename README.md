@@ -51,7 +51,28 @@ there is no logic bench, reset test or digital flow.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate, and collector of every pnp_05v5 |
 | TRIM0 to TRIM3 | input | trim code, CMOS levels, static; TRIM0 is the LSB, a higher code gives a higher VREF, and code 8 is the middle |
+| EN | input | CMOS levels. High: on. Low: every branch off, VREF pulled to VSS, the start-up re-armed |
+| CHOP | input | CMOS levels. High: the balancing OTA is chopped at CLK's division. Low: the choppers rest in phase 0 and CLK is ignored |
+| CLK | input | 4 to 80 MHz, CMOS levels; used only while CHOP and EN are high |
+| CDIV0, CDIV1 | input | static; the chopping frequency is CLK / 4, 8, 16 or 32 and must lie between 1 and 2.5 MHz |
 | VREF | output | 1.00 V after trim; stable from an open pin to 50 pF outside, from 10 uA sunk to 100 uA sourced |
+
+| EN | CHOP | mode | supply current at tt |
+|---|---|---|---|
+| low | either | off: VREF held at VSS, CLK ignored | MODE_OFF |
+| high | low | on, unchopped, no clock needed; the specification's rows are signed off in this mode | MODE_ON |
+| high | high | on, balancing OTA chopped at CLK / division | MODE_CHOP |
+
+| CDIV1 | CDIV0 | division | CLK for 1 to 2.5 MHz | examples |
+|---|---|---|---|---|
+| 0 | 0 | 4 | 4 to 10 MHz | 10 MHz / 4 = 2.5 MHz |
+| 0 | 1 | 8 | 8 to 20 MHz | 19.2 MHz / 8 = 2.4 MHz |
+| 1 | 0 | 16 | 16 to 40 MHz | 26 MHz / 16 = 1.625 MHz, 38.4 MHz / 16 = 2.4 MHz, 40 MHz / 16 = 2.5 MHz |
+| 1 | 1 | 32 | 32 to 80 MHz | 32 MHz / 32 = 1 MHz, 40 MHz / 32 = 1.25 MHz, 52 MHz / 32 = 1.625 MHz, 76.8 MHz / 32 = 2.4 MHz |
+
+Chopping below 1 MHz leaves millivolts of ripple at VREF (doc/design_review.rst, R29). The chop benches
+run at the two ends of the range, 1 MHz (32 MHz / 32) and 2.5 MHz (40 MHz / 16), and pairs outside it are
+not supported.
 
 ## Results
 
