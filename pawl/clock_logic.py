@@ -12,7 +12,7 @@ from . import MeasurementError, run
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "rtl/pawl_chop_clock.sv", ROOT / "tests/rtl/pawl_chop_clock_tb.sv")
-# the testbench checks about 58,000 phases and 2,000 restarts; far fewer means it stopped early
+# the testbench checks about 59,000 phases and 2,300 restarts; far fewer means it stopped early
 LEAST = {"phases": 20000, "restarts": 1000}
 
 

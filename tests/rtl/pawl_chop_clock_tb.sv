@@ -23,13 +23,17 @@ module pawl_chop_clock_tb;
     end
 
     int edges = 0;
-    always @(posedge clk) edges++;
+    realtime last_rise = 0;
+    always @(posedge clk) begin
+        edges++;
+        last_rise = $realtime;
+    end
 
     // reference: the division in effect and one taken from cdiv but not yet seen on ph
     int division = 4, pending = 0, pending_since = 0;
     int last_change = 0, request_edge = 0;
     int failures = 0, phases = 0, restarts = 0;
-    bit started = 0, restarting = 1;
+    bit known = 0, restarting = 1;
 
     function automatic int divide(input logic [1:0] code);
         return 4 << code;
@@ -37,7 +41,7 @@ module pawl_chop_clock_tb;
 
     task automatic fail(input string what);
         failures++;
-        if (failures <= 20) $display("FAIL at %0t ns, cdiv %0d, division %0d: %s", $realtime, cdiv, division, what);
+        if (failures <= 20) $display("FAIL at %0t, cdiv %0d, division %0d: %s", $realtime, cdiv, division, what);
     endtask
 
     always @(cdiv) begin
@@ -49,7 +53,6 @@ module pawl_chop_clock_tb;
     end
 
     always @(posedge request) begin
-        started = 1;
         request_edge = edges;
         if (pending != 0) pending_since = edges;
     end
@@ -59,7 +62,18 @@ module pawl_chop_clock_tb;
         #0.001 if (ph !== 1'b0) fail("ph not parked");
     end
 
-    always @(clk) #0.001 if (started && !request && ph !== 1'b0) fail("ph not 0 while parked");
+    always @(clk) #0.001 if (known && !request && ph !== 1'b0) fail("ph not 0 while parked");
+
+    // ph must move within a phase of the longer division, or of a restart, while clk runs
+    function automatic int longest();
+        return pending > division ? pending : division;
+    endfunction
+
+    always @(posedge clk)
+        if (request === 1'b1 && edges - (last_change > request_edge ? last_change : request_edge) > longest() / 2 + 3) begin
+            fail("ph stuck");
+            last_change = edges;
+        end
 
     // a whole phase is division / 2 clk edges, or pending / 2 once cdiv reaches ph
     task automatic whole(input int length);
@@ -78,12 +92,15 @@ module pawl_chop_clock_tb;
 
     always @(ph) begin
         if (ph !== 1'b0 && ph !== 1'b1) begin
-            if (started) fail("ph unknown");
+            if (known) fail("ph unknown");
         end else begin
+            // a clean gate passes only whole clk pulses, so a running ph moves on rising clk edges alone
+            if (request && $realtime != last_rise) fail("ph moved between rising clk edges");
             if (ph && !request) fail("ph rose while parked");
             else if (ph && restarting) begin
-                // restart: two falling edges to synchronise, then a whole low phase
-                if (edges - request_edge > (pending != 0 ? pending : division) / 2 + 3)
+                // restart: one or two falling edges to synchronise, then a whole low phase
+                if (edges - request_edge < (pending != 0 ? pending : division) / 2
+                    || edges - request_edge > (pending != 0 ? pending : division) / 2 + 3)
                     fail($sformatf("restart took %0d clk edges", edges - request_edge));
                 restarting = 0;
                 restarts++;
@@ -113,12 +130,22 @@ module pawl_chop_clock_tb;
         else en = 1'b1;
     endtask
 
+    task automatic pulse_high(input int which, input real high);
+        if (which == 0) chop = 1'b1;
+        else en = 1'b1;
+        #(high);
+        if (which == 0) chop = 1'b0;
+        else en = 1'b0;
+    endtask
+
     initial begin
+        $timeformat(-9, 3, " ns", 0);
         chop = 1'bx;
         en = 1'bx;
         #0.5;
         chop = 1'b0;
         en = 1'b0;
+        known = 1;
         #(PERIOD * 3.7);
 
         // chop or en low at every instant of a ph period, for a short glitch up to six clk periods
@@ -129,6 +156,28 @@ module pawl_chop_clock_tb;
                     @(posedge ph);
                     #(step * PERIOD / STEPS);
                     pulse_low(which, PERIOD * (0.3 + 1.9 * (step % 4)));
+                    settle(2);
+                end
+            chop = 1'b0;
+        end
+
+        // from a long park, chop or en raised at every instant of a clk period, after a high pulse of
+        // up to three clk periods that may end before or after the synchroniser lets the divider run
+        for (int code = 0; code < 4; code++) begin
+            start(code);
+            for (int which = 0; which < 2; which++)
+                for (int step = 0; step < 2 * STEPS; step++) begin
+                    if (which == 0) chop = 1'b0;
+                    else en = 1'b0;
+                    #(PERIOD * 4.1);
+                    @(posedge clk);
+                    #((step % STEPS) * PERIOD / STEPS);
+                    pulse_high(which, PERIOD * (0.2 + 0.35 * (step % 8)));
+                    #(PERIOD * 3.3);
+                    @(posedge clk);
+                    #((step + 5) % STEPS * PERIOD / STEPS);
+                    if (which == 0) chop = 1'b1;
+                    else en = 1'b1;
                     settle(2);
                 end
             chop = 1'b0;
