@@ -378,6 +378,30 @@ Trim string's bottom in four long units
    89), RBOTTOM[163:0]. Code 8 gives 1.00013 V at tt (trim, core and pair extracted), against 0.99941 V
    before, and the drift at tt moves from 22.42 to 22.60 ppm/C.
 
+Clock logic
+-----------
+
+Restart of the clock logic bounded only from above
+   The clock logic's testbench failed a restart that took too many clk edges but passed one that took
+   too few, so a first low phase cut short after a park was not a failure of that check. It now bounds
+   the restart from below as well, raises CHOP or EN at every sixteenth of a clk period after a park
+   and after high pulses of up to three clk periods, fails a PH that moves between rising clk edges or
+   stops while the logic runs, and checks PH for unknowns from the first parked instant (clock_logic).
+
+Flow figures from an earlier run
+   The clock_flow bench called ``make flow``, which keeps the reports of an earlier run while the
+   sources are unchanged, so its slack and violations could come from another flow. The bench now
+   removes the flow's stamp, runs the whole flow and refuses a report older than that run. KLayout's
+   violations are counted from its marker database and the router's from its report, entry by entry.
+
+Logic current never reached a figure
+   pawl/logic_current.py found its mean twice in the log (``.meas`` and ``print``) and stopped, and at a
+   20 ps step a 2.9 us run took 4.4 minutes. At 32 MHz the trapezoidal rule rang in the supply's current
+   from one point to the next, gear at the default trtol stopped on a time step too small, and times
+   written at the default precision repeated at breakpoints. The mean is now taken from the waveform
+   over four whole PH periods, with gear, trtol=1, ``numdgt=16`` and a 0.05 ns step, within 1% of a 0.02
+   ns step at 40 MHz / 16 (3.12 against 3.14 uA at tt).
+
 Tool facts
 ----------
 
