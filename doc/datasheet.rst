@@ -690,6 +690,93 @@ The rows are at most 1 uA off, 10 mV on VREF while off, 30 us to wake and 1% of 
 200 ns low pulse costs nearly a full wake-up (12.6 against 13.4 us at tt), because the clamp empties VREF
 and the start-up re-arms within it.
 
+Chopping
+--------
+
+With CHOP high the balancing OTA is chopped. pawl_chop puts one chopper on X and Y ahead of the pair's
+gates and one on the pair's drains, ahead of the NMOS load mirror and the first stage's output, so the
+offset and flicker of both the pair and its load are moved to the chopping frequency. Both choppers are
+four transmission gates of nfet_01v8_lvt W 4 L 0.15 and pfet_01v8_lvt W 2 L 0.35, sized and wired alike,
+and their drivers make two non-overlapping phases, about 1 ns apart, from PH. With CHOP low PH rests low
+and the choppers stay in phase 0, which is the unchopped OTA.
+
+PH comes from the clock logic, rtl/pawl_chop_clock.sv, synthesised and placed by the OpenROAD flow on
+sky130_fd_sc_hd. A gate at CLK opens only once CHOP and EN, synchronised to CLK, are both high, so with
+chopping off no clock edge reaches a register. The divider is a ripple counter, so only its first stage
+runs at CLK's rate. The division is taken from CDIV where the count wraps, when every tap is low, so a
+change of CDIV never makes a short phase, and PH returns to 0 at once when CHOP or EN falls.
+
+The chop bench runs the whole reference with the clock logic's SystemVerilog inside ngspice (d_cosim on
+Icarus) driving the transistor-level drivers. A source of +3 mV and then -3 mV sits between pawl_chop and
+the pair's + gate, inside the chopped path, in a copy of pawl_ota that only the bench uses. The offset gain
+is VREF's change, averaged over whole chopping periods, over the 6 mV injected, chopped at 2.5 MHz (40 MHz
+/ 16). The same runs give the gain with the choppers still parked, from their operating point. The ripple
+is VREF's largest swing within one period at 1 MHz (32 MHz / 32) with 3 mV injected, after a 10 us supply
+ramp with CHOP high, and the settling is that ramp's, to 1%. From run H:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset gain, chopped
+     - offset gain, parked
+     - ripple at 1 MHz
+     - settling
+     - supply current, analog part
+   * - tt
+     - CHOP_TT_GAIN
+     - CHOP_TT_PARKED
+     - CHOP_TT_RIPPLE
+     - CHOP_TT_SETTLE
+     - CHOP_TT_IDD
+   * - slow_cold
+     - CHOP_SC_GAIN
+     - CHOP_SC_PARKED
+     - CHOP_SC_RIPPLE
+     - CHOP_SC_SETTLE
+     - CHOP_SC_IDD
+   * - slow_hot
+     - CHOP_SH_GAIN
+     - CHOP_SH_PARKED
+     - CHOP_SH_RIPPLE
+     - CHOP_SH_SETTLE
+     - CHOP_SH_IDD
+   * - fast_hot
+     - CHOP_FH_GAIN
+     - CHOP_FH_PARKED
+     - CHOP_FH_RIPPLE
+     - CHOP_FH_SETTLE
+     - CHOP_FH_IDD
+   * - fs_hot
+     - CHOP_FS_GAIN
+     - CHOP_FS_PARKED
+     - CHOP_FS_RIPPLE
+     - CHOP_FS_SETTLE
+     - CHOP_FS_IDD
+
+The rows are at most 0.5 V/V, 1 mV pp and 30 us at every corner (own rows).
+
+Under d_cosim the logic draws nothing from VDD, so at tt the bench adds the logic's current from a
+transistor-level run of its routed netlist (build/flow/pawl_chop_clock.spice, the kit's sky130_fd_sc_hd
+cells with their SPICE models): LOGIC_40 uA at 40 MHz / 16, for CHOP_IDD_TOTAL uA in all against the
+specification's 60 uA (chop.idd_ua). The logic's current grows with CLK, about 0.076 uA per MHz, and the
+logic_current bench (run H) gives LOGIC_32 uA at 32 MHz / 32, LOGIC_80 uA at 80 MHz / 32 and LOGIC_OFF
+with CLK running and CHOP low. With CHOP high the supply current at tt therefore stays within 60 uA for CLK
+up to about 52 MHz, and exceeds it above: at 80 MHz it is about 62 uA. With CHOP low it is 55.9 uA
+(supply bench).
+
+The chopper leaves a residual offset of its own, about 0.46 mV at the OTA's input at tt from its charge
+injection (model bench, chopped OTA block run), so VREF with CHOP high sits about 2.5 mV below VREF with
+CHOP low at the same code (chop.vref_plus_v, run H, against trim.vout_v). The trim code is chosen in the
+mode in which the reference will be used. The chop_mismatch bench gives the spread before trim chopped:
+CHOP_SIGMA over 30 fixed seeds at tt (run U2), against 0.56% unchopped.
+
+**Noise.** The chop_flicker bench runs the chopped OTA alone, as a follower with its real loads. A .noise
+run at its operating point sizes the flicker of the pair and of the load mirror at 1 kHz, and the same
+seeded PWL records of that noise then drive about 2 ms of transient with CHOP low and with CHOP high. The
+OTA's input-referred noise at 1 kHz falls from FLICKER_LOW to FLICKER_HIGH nV/rtHz, FLICKER_DB dB (own row at
+least 10 dB, run H).
+
 Loads
 -----
 
