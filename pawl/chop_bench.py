@@ -10,7 +10,7 @@ import re
 from pathlib import Path
 
 from . import MeasurementError, run
-from . import chopping, settling
+from . import chopping, logic_current, settling
 from .model_bench import ROOT, Bench
 from .waveform import read
 
@@ -111,15 +111,18 @@ def main():
     bench = Bench(folder, header, netlist)
 
     # offset gain and supply current at 2.5 MHz, from a steady supply
-    found = {}
+    found, parked = {}, {}
     for sign in (1, -1):
         waveform = transient(bench, folder, f"offset_{'plus' if sign > 0 else 'minus'}", sign * OFFSET, FAST, 0,
                              OFFSET_RUN)
         edges = periods(waveform, vdd, OFFSET_WINDOW)
         found[sign] = chopping.average(waveform.scale, waveform.vector("v(vref)"), edges)
+        # the run starts from the operating point with CHOP still low
+        parked[sign] = float(waveform.vector("v(vref)")[0])
         if sign > 0:
             idd = -chopping.average(waveform.scale, waveform.vector("i(vsupply)"), edges)
     gain = chopping.offset_gain(found[1], found[-1], OFFSET, -OFFSET)
+    unchopped = chopping.offset_gain(parked[1], parked[-1], OFFSET, -OFFSET)
 
     # ripple at 1 MHz and settling, from a 10 us supply ramp
     waveform = transient(bench, folder, "ramp", OFFSET, SLOW, RAMP, RAMP_RUN)
@@ -128,8 +131,18 @@ def main():
     ripple = chopping.ripple(waveform.scale, vref, edges)
     settle, _ = settling.settle(waveform.scale, vref, 0.0, float(edges[-1]), level=1.0)
 
-    return [("offset_gain", abs(gain)), ("vref_plus_v", found[1]), ("vref_minus_v", found[-1]),
-            ("ripple_mv_pp", ripple * 1e3), ("settle_us", settle), ("idd_analog_ua", idd * 1e6)]
+    figures = [("offset_gain", abs(gain)), ("offset_gain_unchopped", unchopped), ("vref_plus_v", found[1]),
+               ("vref_minus_v", found[-1]), ("ripple_mv_pp", ripple * 1e3), ("settle_us", settle),
+               ("idd_analog_ua", idd * 1e6)]
+
+    # the clock logic's own draw at transistor level, since under d_cosim it takes nothing from VDD; the
+    # supply row is the typical corner's alone, so this run of about four minutes is made there only
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        clock, cdiv1, cdiv0 = FAST
+        division = next(key for key, bits in logic_current.DIVISIONS.items() if bits == (cdiv0, cdiv1))
+        logic = logic_current.supply_current(header, folder, clock, division, vdd=vdd)
+        figures += [("idd_logic_ua", logic * 1e6), ("idd_ua", (idd + logic) * 1e6)]
+    return figures
 
 
 if __name__ == "__main__":

@@ -92,6 +92,20 @@ def check_phases(time, ph, vdd, start, stop, division, frequency, chop):
         raise MeasurementError(f"PH's period is {spacing.min():.4g} to {spacing.max():.4g} s, not {expected:.4g}")
 
 
+def printed_mean(log, name):
+    """The mean current that print gives; the meas line above it has its window after the value."""
+    found = re.findall(r"(?m)^idd_a = (\S+)\s*$", log)
+    if len(found) != 1:
+        raise MeasurementError(f"{name}: the mean current is printed {len(found)} times")
+    try:
+        mean = float(found[0])
+    except ValueError:
+        mean = float("nan")
+    if not np.isfinite(mean):
+        raise MeasurementError(f"{name}: the mean current {found[0]!r} is not a number")
+    return mean
+
+
 def supply_current(header, folder, frequency=40e6, division=16, chop=True, load=10e-15, vdd=None):
     """Mean current the logic draws from VDD over whole PH periods after it settles, in A."""
     if not NETLIST.is_file():
@@ -115,14 +129,12 @@ def supply_current(header, folder, frequency=40e6, division=16, chop=True, load=
     errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
     if done.returncode != 0 or errors:
         raise MeasurementError(f"{name}: ngspice exited with {done.returncode}: {errors[:1]}")
-    found = re.findall(r"(?m)^idd_a\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise MeasurementError(f"{name}: the mean current is printed {len(found)} times")
+    mean = printed_mean(log, name)
     data = read(folder / "logic_current.data")
     (folder / "logic_current.data").rename(folder / f"{name}.data")
     check_phases(data.scale, data.vector("v(ph)"), vdd, start, stop, division, frequency, chop)
     # the source's current flows into its positive node, so the logic's draw is its negative
-    return -float(found[0])
+    return -mean
 
 
 def main():
