@@ -12,7 +12,9 @@ vtrim1 drive1 0 {bit1*vdd}
 vtrim2 drive2 0 {bit2*vdd}
 vtrim3 drive3 0 {bit3*vdd}
 ven drive_en 0 {vdd}
-vchop drive_chop 0 {vdd}
+* CHOP rises after the operating point, since the logic has no reset but CHOP or EN low and its
+* registers would stay unknown with both high from the start
+vchop drive_chop 0 pwl(0 0 0.1u 0 0.2u {vdd})
 vclk drive_clk 0 pulse(0 {vdd} 4n 4n 4n 46n 100n)
 vcdiv0 drive_cdiv0 0 0
 vcdiv1 drive_cdiv1 0 0

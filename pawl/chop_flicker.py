@@ -18,11 +18,12 @@ from .chop_bench import clock_logic
 from .model_bench import JUNCTIONS, PNP_BIAS_L, ROOT, STRING_OHMS_PER_UM, Bench, printed
 
 SEED = 20240
-NOISE_STEP = 1e-6
-RECORD = 2.2e-3
-SETTLE = 0.2e-3
+NOISE_STEP = 2e-6
+RECORD = 2.1e-3
+SETTLE = 0.1e-3
 # CLK 4 MHz divided by 4: 1 MHz, the lowest chopping frequency, with the fewest clock edges to follow
 CLOCK = 4e6
+CLOCK_EDGE = 0.04 / CLOCK
 POINTS_A_CLOCK = 20
 STEPS_A_CLOCK = 4
 BIN = 2e-6
@@ -77,7 +78,8 @@ cwngate out 0 20f
 
 
 def sizing(bench, vdd):
-    """Each source's density at 1 kHz: its device's flicker at the output over the source's own gain there."""
+    """Each source's density at 1 kHz, its device's flicker at the output over the source's own gain there,
+    and those gains."""
     parked = "* choppers parked in phase 0\nrph ph 0 1k"
     deck = body(vdd, ota_with_sources({name: None for name, _, _ in SOURCES}), parked)
     lines = ["", ".control", "option temp=$temp", "noise v(out) vin lin 1 1k 1k 1", "setplot noise1", "print all"]
@@ -99,23 +101,25 @@ def sizing(bench, vdd):
 
     # an extracted pair is renumbered, so each gate takes half of the pair's flicker
     pair = flicker_of("xpair") / 2
-    densities = {}
+    densities, gains = {}, {}
     for name, device, _ in SOURCES:
         output = pair if device.startswith("xpair") else flicker_of(device)
-        gain = printed(log, f"gain_{name}")
-        if not gain > 0:
+        gains[name] = printed(log, f"gain_{name}")
+        if not gains[name] > 0:
             raise MeasurementError(f"{name} does not reach the output")
-        densities[name] = output / gain ** 2
-    return densities
+        densities[name] = output / gains[name] ** 2
+    return densities, gains
 
 
 def pwl(samples):
-    times = NOISE_STEP * np.arange(len(samples))
+    # the record's corners sit on CLK's rising edges, whose breakpoints the chopped run takes anyway;
+    # on breakpoints of their own they cost about a sixth of its time
+    times = CLOCK_EDGE + NOISE_STEP * np.arange(len(samples))
     return "pwl(" + " ".join(f"{time:.7g} {value:.5g}" for time, value in zip(times, samples)) + ")"
 
 
 def transient(bench, folder, vdd, name, chop, records):
-    rise = 0.04 / CLOCK
+    rise = CLOCK_EDGE
     # the logic ignores CLK while CHOP is low, so that run goes without its edges
     clock = f"pulse(0 {{vdd}} {rise:g} {rise:g} {rise:g} {0.5 / CLOCK - rise:g} {1 / CLOCK:g})" if chop else "dc 0"
     drive = f"""{clock_logic(folder)}
@@ -149,7 +153,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     bench = Bench(folder, header, netlist)
 
-    densities = sizing(bench, vdd)
+    densities, gains = sizing(bench, vdd)
     count = int(round(RECORD / NOISE_STEP)) + 1
     records = {name: pwl(flicker.record(densities[name], NOISE_STEP, count, SEED + index))
                for index, (name, _, _) in enumerate(SOURCES)}
@@ -157,9 +161,10 @@ def main():
     high = transient(bench, folder, vdd, "chop_high", 1, records)
 
     pair = math.sqrt(densities["vflickerp"] + densities["vflickerm"])
+    load = math.sqrt(sum(densities[name] * gains[name] ** 2 for name in ("iflicker1", "iflicker2")))
     return [("reduction_db", flicker.reduction_db(low, high)),
             ("noise_low_nv", math.sqrt(low) * 1e9), ("noise_high_nv", math.sqrt(high) * 1e9),
-            ("pair_nv", pair * 1e9)]
+            ("pair_nv", pair * 1e9), ("load_nv", load * 1e9)]
 
 
 if __name__ == "__main__":
