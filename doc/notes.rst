@@ -378,6 +378,31 @@ Trim string's bottom in four long units
    89), RBOTTOM[163:0]. Code 8 gives 1.00013 V at tt (trim, core and pair extracted), against 0.99941 V
    before, and the drift at tt moves from 22.42 to 22.60 ppm/C.
 
+Chopping
+--------
+
+These entries come from the chop, chop_mismatch and chop_flicker benches, with the core and the OTA
+pair extracted and the other cells as schematics.
+
+Clock logic's current read twice
+   pawl/logic_current.py matched both the ``meas`` line and the ``print`` line of its mean current, so
+   the chop bench stopped before its supply figure. The mean is now read from the ``print`` line alone.
+   The logic draws 3.14 uA at 40 MHz / 16 (tt), and the chop bench's total is 59.18 uA.
+
+Phase stuck in the chopped mismatch runs
+   With CHOP and EN high from the operating point, the clock logic's registers stayed unknown in
+   Icarus, because only CHOP or EN low resets them, so PH never left phase 0 and the bench found no
+   chopping period. CHOP now rises 0.2 us into the run, as in the chop bench.
+
+Flicker bench over its time
+   The first full run took 12.7 CPU minutes, nearly all in the chopped transient. Each PH edge costs
+   about 60 time points in the drivers and switches, each CLK edge about 12, and the PWL records at 1 us
+   added a breakpoint of their own every microsecond. The records now step every 2 us with their corners
+   on CLK's rising edges, and the record is 2.1 ms with 0.1 ms to settle: 10.1 CPU minutes. The
+   reduction was 29.4 dB and is now 40.5 dB. The chopped density moves with the record (0.94 and 0.33
+   nV/rtHz), and the unchopped one (27.5 and 35.1 nV/rtHz) lies near the 29.5 nV/rtHz that the pair's
+   and the load's flicker from .noise add up to.
+
 Tool facts
 ----------
 

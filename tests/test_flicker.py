@@ -69,3 +69,16 @@ def test_a_short_or_broken_record_fails():
     samples[10] = np.nan
     with pytest.raises(MeasurementError):
         flicker.density_at(samples, STEP)
+
+
+@pytest.mark.parametrize(("density", "step", "count"), [(0, STEP, 1000), (-DENSITY, STEP, 1000), (DENSITY, 0, 1000),
+                                                        (DENSITY, STEP, 8)])
+def test_a_record_refuses_a_density_step_or_length_it_cannot_give(density, step, count):
+    with pytest.raises(MeasurementError):
+        flicker.record(density, step, count, seed=1)
+
+
+def test_a_band_without_two_bins_fails():
+    samples = flicker.record(DENSITY, STEP, 1000, seed=6)
+    with pytest.raises(MeasurementError, match="band"):
+        flicker.density_at(samples, STEP, band=(1e3, 1.5e3))
