@@ -7,12 +7,10 @@ pawl_chop's output and the pair's + gate, in a copy of pawl_ota that only this b
 
 import os
 import re
-from pathlib import Path
 
 from . import MeasurementError, run
-from . import chopping, settling
+from . import chopping, cosim, logic_current, settling
 from .model_bench import ROOT, Bench
-from .waveform import read
 
 OFFSET = 3e-3
 POINTS_A_CLOCK = 20
@@ -47,19 +45,6 @@ def ota_with_offset():
     return text.replace(pair[0], f"voffset GPAIR GP dc {{offset}}\n{pair[1]}GPAIR{pair[2]}")
 
 
-def clock_logic(folder):
-    """The cosim definition of the logic, its VVP linked into the run folder."""
-    vvp = ROOT / "build/cosim/pawl_chop_clock.vvp"
-    if not vvp.is_file():
-        raise MeasurementError(f"{vvp} is not built; run make first")
-    link = Path(folder) / "pawl_chop_clock.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(vvp)
-    text = (ROOT / "spice/pawl_chop_clock_cosim.spice").read_text()
-    # ngspice lowers the case of a path in sim_args, so the VVP is named from the run folder
-    return re.sub(r'sim_args=\["\$ROOT/build/cosim/pawl_chop_clock\.vvp"\]', 'sim_args=["./pawl_chop_clock.vvp"]', text)
-
-
 def sources(clock, cdiv1, cdiv0, ramp):
     rise = 0.04 / clock
     shape = f"pwl(0 0 {ramp:g} {{vdd}})" if ramp else "dc {vdd}"
@@ -81,7 +66,7 @@ def transient(bench, folder, name, offset, case, ramp, stop):
     clock, cdiv1, cdiv0 = case
     body = f"""{bridge_text()}
 {ota_with_offset()}
-{clock_logic(folder)}
+{cosim.clock_logic(folder)}
 .param offset={offset:g}
 {sources(clock, cdiv1, cdiv0, ramp)}
 xdut vdd 0 trim0 trim1 trim2 trim3 en chop clk cdiv0 cdiv1 vref pawl_bridge
@@ -111,15 +96,18 @@ def main():
     bench = Bench(folder, header, netlist)
 
     # offset gain and supply current at 2.5 MHz, from a steady supply
-    found = {}
+    found, parked = {}, {}
     for sign in (1, -1):
         waveform = transient(bench, folder, f"offset_{'plus' if sign > 0 else 'minus'}", sign * OFFSET, FAST, 0,
                              OFFSET_RUN)
         edges = periods(waveform, vdd, OFFSET_WINDOW)
         found[sign] = chopping.average(waveform.scale, waveform.vector("v(vref)"), edges)
+        # the run starts from the operating point with CHOP still low
+        parked[sign] = float(waveform.vector("v(vref)")[0])
         if sign > 0:
             idd = -chopping.average(waveform.scale, waveform.vector("i(vsupply)"), edges)
     gain = chopping.offset_gain(found[1], found[-1], OFFSET, -OFFSET)
+    unchopped = chopping.offset_gain(parked[1], parked[-1], OFFSET, -OFFSET)
 
     # ripple at 1 MHz and settling, from a 10 us supply ramp
     waveform = transient(bench, folder, "ramp", OFFSET, SLOW, RAMP, RAMP_RUN)
@@ -128,8 +116,18 @@ def main():
     ripple = chopping.ripple(waveform.scale, vref, edges)
     settle, _ = settling.settle(waveform.scale, vref, 0.0, float(edges[-1]), level=1.0)
 
-    return [("offset_gain", abs(gain)), ("vref_plus_v", found[1]), ("vref_minus_v", found[-1]),
-            ("ripple_mv_pp", ripple * 1e3), ("settle_us", settle), ("idd_analog_ua", idd * 1e6)]
+    figures = [("offset_gain", abs(gain)), ("offset_gain_unchopped", unchopped), ("vref_plus_v", found[1]),
+               ("vref_minus_v", found[-1]), ("ripple_mv_pp", ripple * 1e3), ("settle_us", settle),
+               ("idd_analog_ua", idd * 1e6)]
+
+    # the clock logic's own draw at transistor level, since under d_cosim it takes nothing from VDD; the
+    # supply row is the typical corner's alone, so this run of about four minutes is made there only
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        clock, cdiv1, cdiv0 = FAST
+        division = next(key for key, bits in logic_current.DIVISIONS.items() if bits == (cdiv0, cdiv1))
+        logic = logic_current.supply_current(header, folder, vdd, clock, division, chop=True)
+        figures += [("idd_logic_ua", logic * 1e6), ("idd_ua", (idd + logic) * 1e6)]
+    return figures
 
 
 if __name__ == "__main__":
