@@ -121,9 +121,9 @@ result is in the README's tables.
 The findings R13 to R37 come from a second review: of the reference as built, in conditions that the
 locked rows do not set (supply ramps, brown-outs, loads, sink current, noise to low frequencies, R13 to
 R27), of the second phase's plan (R28 to R32), and of the drawn core and pair (R33 to R37). The rows that these findings added
-are the project's own, in signoff/pawl_bridge.toml, and run at every locked corner. Findings on the
-chopped OTA and its clock (R27 to R29, R31) are open until those parts are built, and signoff/pending
-lists them.
+are the project's own, in signoff/pawl_bridge.toml, and run at every locked corner. The findings on the
+chopped OTA and its clock (R27 to R29, R31) are covered by the chop, chop_mismatch, chop_flicker,
+clock_logic and clock_flow benches.
 
 .. list-table::
    :header-rows: 1
@@ -256,18 +256,30 @@ lists them.
    * - R27
      - 5.1 uV/rtHz at 10 Hz from the pair's flicker and the X and Y sources.
      - design
-     - open: the chopped balancing OTA
-     - chop_flicker, once built
+     - The balancing OTA is chopped when CHOP is high (pawl_chop): the input chopper sits ahead of the
+       pair and the output chopper ahead of the NMOS load mirror, so the flicker of both is moved to the
+       chopping frequency. At tt the OTA's input-referred noise at 1 kHz falls from 35.1 to 0.33
+       nV/rtHz, 40.5 dB. The X and Y sources of pawl_mirror lie outside the choppers, so their flicker
+       still reaches VREF chopped or not.
+     - chop_flicker at tt (own row, at least 10 dB)
    * - R28
      - The clock logic as first planned would take the supply current over 60 uA at tt.
      - certain
-     - open: a clock gate at CLK and one stage at CLK's rate
-     - chop.idd_ua at tt, once built
+     - A gate at CLK opens only once CHOP and EN, synchronised, are high, and the divider is a ripple
+       counter whose first stage alone runs at CLK. The routed netlist at transistor level draws 0.19 nA
+       with CLK running and CHOP low, 2.44 uA at 32 MHz / 32 and 3.12 uA at 40 MHz / 16; the chop bench
+       adds it to the analog part for 59.2 uA at 40 MHz / 16 against 60. At 80 MHz / 32 the logic draws
+       6.08 uA, about 62 uA in all, so the datasheet limits CLK to about 52 MHz where the supply current
+       matters. With CHOP low the supply bench gives 55.9 uA.
+     - chop.idd_ua at tt (own row); supply at tt with CHOP low; logic_current at tt, no row
    * - R29
      - Chopping below 1 MHz leaves millivolts of ripple at VREF.
      - certain
-     - open: chopping between 1 and 2.5 MHz only
-     - chop, once built
+     - Agreed. CDIV divides CLK by 4, 8, 16 or 32, and the README and the datasheet list the CLK and CDIV
+       pairs that give 1 to 2.5 MHz. With 3 mV inside the chopped path the ripple at 1 MHz is RIPPLE_RANGE
+       mV pp over the corners, and the offset gain at 2.5 MHz is at most GAIN_MAX V/V against about 5.2
+       with the choppers parked.
+     - chop at every corner (own rows)
    * - R30
      - One nulling zero cannot make the buffer stable from an open output to 100 pF.
      - certain
@@ -280,9 +292,13 @@ lists them.
    * - R31
      - The chop benches as first planned would pass or fail whatever the design did.
      - certain, likely
-     - open: the offset source inside the chopped path, both flicker sources, the OTA alone for the
-       flicker run
-     - chop and chop_flicker, once built
+     - Agreed. The chop bench puts its 3 mV source between pawl_chop and the pair's + gate, in a copy of
+       pawl_ota that only the bench writes. The flicker bench injects the pair's and the load mirror's
+       flicker, each sized from .noise at its own device (25.9 and 14.2 nV/rtHz at 1 kHz at tt), and runs
+       the chopped OTA alone for 2.1 ms, about 10 CPU minutes. The 10 ms ramp keeps its own maximum
+       step. The planted fault output_chopper_straight.patch, an output chopper that never crosses, is
+       caught by the chop rows.
+     - chop at every corner and chop_flicker at tt; CI's time in the README
    * - R32
      - On a 1 us ramp the buffer's first-stage pull-up lagged and the clamp could not hold VREF, and
        READY, an analog sense node, leaked through a wider pull-up at fs_hot.
