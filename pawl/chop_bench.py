@@ -68,10 +68,14 @@ def sources(clock, cdiv1, cdiv0, ramp):
     for bit in range(4):
         level = f"{{bit{bit}*vdd}}"
         lines.append(f"vtrim{bit} drive{bit} 0 " + (f"pwl(0 0 {ramp:g} {level})" if ramp else level))
-    # CHOP rises after the supply, so the logic sees its request rise from low
-    chop = f"pwl(0 0 {ramp + 0.1e-6:g} 0 {ramp + 0.2e-6:g} {{vdd}})"
-    lines += ["* EN with the supply, CHOP high once the supply is up",
-              "ven drive_en supply 0", f"vchop drive_chop 0 {chop}",
+    # on a ramp CHOP is tied high with EN and the logic starts chopping at low supply; on a steady
+    # supply CHOP rises after the operating point, since only CHOP or EN low resets the logic
+    if ramp:
+        chop = ["* EN and CHOP with the supply", "vchop drive_chop supply 0"]
+    else:
+        chop = ["* EN with the supply, CHOP high after the operating point",
+                "vchop drive_chop 0 pwl(0 0 0.1u 0 0.2u {vdd})"]
+    lines += [*chop, "ven drive_en supply 0",
               f"vclk drive_clk 0 pulse(0 {{vdd}} {rise:g} {rise:g} {rise:g} {0.5 / clock - rise:g} {1 / clock:g})",
               f"vcdiv0 drive_cdiv0 0 {{{cdiv0}*vdd}}", f"vcdiv1 drive_cdiv1 0 {{{cdiv1}*vdd}}"]
     return "\n".join(lines)
