@@ -6,7 +6,7 @@ CONFIG := signoff/pawl_bridge.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-BENCHES := startup ramps trim drift noise psrr ota_loop buffer_loop buffer_loads supply middle_arm power_down model
+BENCHES := startup ramps trim drift noise psrr ota_loop buffer_loop buffer_loads supply middle_arm power_down chop clock_logic model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist layout model cosim deps check test signoff tap-sweep crossings mismatch datasheet clean flow logic

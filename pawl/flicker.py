@@ -37,11 +37,11 @@ def resample(time, values, step, start, end):
     return np.diff(at_edges) / step
 
 
-def density_at(samples, step, band=BAND, segment=SEGMENT, reference=REFERENCE):
-    """Return the one-sided density at reference of a record that falls as 1/f, in unit^2/Hz.
+def spectrum(samples, step, segment=SEGMENT):
+    """Return the frequencies and the one-sided density of a record, in unit^2/Hz.
 
     Welch's estimate with Hann windows of segment length, half overlapped, each with its linear trend
-    removed; f S(f) is averaged over the band and divided by the reference frequency.
+    removed.
     """
     samples = np.asarray(samples, dtype=float)
     length = int(round(segment / step))
@@ -55,14 +55,20 @@ def density_at(samples, step, band=BAND, segment=SEGMENT, reference=REFERENCE):
     for first in range(0, len(samples) - length + 1, length // 2):
         piece = samples[first:first + length]
         piece = piece - np.polyval(np.polyfit(index, piece, 1), index)
-        spectrum = np.abs(np.fft.rfft(piece * window)) ** 2 * 2 * step / np.sum(window ** 2)
-        spectra.append(spectrum)
-    spectrum = np.mean(spectra, axis=0)
-    frequency = np.fft.rfftfreq(length, step)
+        spectra.append(np.abs(np.fft.rfft(piece * window)) ** 2 * 2 * step / np.sum(window ** 2))
+    return np.fft.rfftfreq(length, step), np.mean(spectra, axis=0)
+
+
+def density_at(samples, step, band=BAND, segment=SEGMENT, reference=REFERENCE):
+    """Return the one-sided density at reference of a record that falls as 1/f, in unit^2/Hz.
+
+    f S(f) of the record's spectrum is averaged over the band and divided by the reference frequency.
+    """
+    frequency, density = spectrum(samples, step, segment)
     inside = (frequency >= band[0]) & (frequency <= band[1])
     if inside.sum() < 2:
         raise MeasurementError(f"the band {band[0]:g} to {band[1]:g} Hz holds fewer than two bins")
-    return float(np.mean(frequency[inside] * spectrum[inside]) / reference)
+    return float(np.mean(frequency[inside] * density[inside]) / reference)
 
 
 def reduction_db(density_low, density_high):

@@ -26,7 +26,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from pawl import MeasurementError  # noqa: E402
+from pawl import MeasurementError, chop_flicker, flicker  # noqa: E402
 from pawl.waveform import read, require_real, require_scale  # noqa: E402
 
 CONFIG = "signoff/pawl_bridge.toml"
@@ -35,6 +35,8 @@ DOC = ROOT / "doc"
 PICTURES = DOC
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fs_hot")
 DRAWN = ("pawl_bridge_core", "pawl_ota_pair")
+# benches that run blocks without the core
+DRAWN_IN = {"chop_flicker": ("pawl_ota_pair",)}
 LIMIT = 150_000
 SIZE = (6.4, 4.2)  # inches at 100 dpi: 640 x 420 px
 
@@ -145,7 +147,7 @@ def simulate(config, bench, corner):
         raise DatasheetError(f"{' '.join(command[:6])} failed (exit {done.returncode}): "
                              + " | ".join(last[-3:]))
     used = {path.name for path in (out / "netlists").glob("*.spice")}
-    schematic = [cell for cell in DRAWN if f"{cell}.spice" not in used]
+    schematic = [cell for cell in DRAWN_IN.get(bench, DRAWN) if f"{cell}.spice" not in used]
     if schematic:
         raise DatasheetError(f"signoff sim {bench} --corner {corner} did not use the extracted {', '.join(schematic)}")
     return out
@@ -262,6 +264,26 @@ def draw_wake(runs):
     save(fig, "datasheet_wake.png")
 
 
+def draw_chop_noise(runs):
+    fig, axes = figure("Balancing OTA's input-referred flicker noise, chopping off and on, tt")
+    for index, (name, label) in enumerate((("chop_low", "CHOP low"), ("chop_high", "CHOP high, 1 MHz"))):
+        time, out = wave(written(runs["chop_flicker", "tt"], "chop_flicker", f"{name}.data"), "time", "v(out)")
+        try:
+            samples = flicker.resample(time, out, chop_flicker.BIN, chop_flicker.SETTLE, chop_flicker.RECORD)
+            frequency, density = flicker.spectrum(samples, chop_flicker.BIN)
+        except MeasurementError as error:
+            raise DatasheetError(f"{name}: {error}") from None
+        shown = (frequency >= 1e3) & (frequency <= 2e5)
+        axes.loglog(frequency[shown], np.sqrt(density[shown]) * 1e9, color=f"C{index}", label=label)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise (nV/rtHz)")
+    axes.legend(fontsize=8)
+    caption(axes, "signoff sim chop_flicker --corner tt: the chopped OTA alone as a follower, the pair's and the load "
+            "mirror's flicker injected as seeded records, 2 ms of output; schematic OTA stages and choppers, "
+            "extracted pair")
+    save(fig, "datasheet_chop_noise.png")
+
+
 RAMPS = (("ramp_1us", "1 us"), ("ramp_100us", "100 us"), ("ramp_1ms", "1 ms"), ("ramp_10ms", "10 ms"))
 
 
@@ -329,6 +351,7 @@ def main():
     jobs += [("startup", corner) for corner in ("tt", "slow_cold")]
     jobs += [("ramps", corner) for corner in ("tt", "fast_hot")]
     jobs += [("power_down", corner) for corner in ("tt", "slow_cold")]
+    jobs += [("chop_flicker", "tt")]
     jobs += [("noise_spectrum", corner) for corner in ("tt", "fast_hot")]
     jobs += [("trim_search", "tt")]
     try:
@@ -361,6 +384,7 @@ def main():
         draw_startup(runs)
         draw_ramps(runs)
         draw_wake(runs)
+        draw_chop_noise(runs)
         draw_trim(runs)
         draw_mismatch(runs)
     except DatasheetError as error:

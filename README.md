@@ -37,12 +37,17 @@ VDD ──┬──────────────┬───────�
 | pawl_startup | xschem | a one-unit copy of the core current against a reference of 61 res_high_po units at W 0.69, a supply comparator with hysteresis, a delay and a collapse detector, READY squared by two inverters, the kick on NGATE, and KICK |
 | pawl_trim | xschem | 16.1 MOhm string of res_high_po units at W 0.35 L 89 (steps and bottom alike), 16 taps, four levels of transmission gates with their wells on their outputs, 2 pF on TAP in two MIM units |
 | pawl_buffer | xschem | nfet_01v8_lvt pair W 20 L 2 on a 4 uA tail, PMOS second stage behind a source switch, 1.8 pF Miller capacitor with 26.6 kOhm, 16 uA output sink also driven from the first stage above about 600 kHz, 10.9 pF of MIM on VREF, clamp on VREF until READY and a late release of the first stage |
+| pawl_chop_clock | SystemVerilog, rtl/pawl_chop_clock.sv | clock gate at CLK enabled by CHOP and EN synchronised, a five-stage ripple divider, CDIV taken where the count wraps, PH out; synthesised and placed by the OpenROAD flow on sky130_fd_sc_hd (flow/) |
 | pawl_bridge | SPICE | the top, with pawl_bridge_loops, the same circuit with its two loops brought out to ports |
 | pawl_bridge (model) | Verilog-A, model/pawl_bridge.va | the bridge's equations, with parameters fitted at each corner by the model bench |
 
+EN low turns every branch off: pawl_mirror ties PBIAS and PBIAS2 to VDD and NBIAS and NGATE to VSS,
+pawl_startup opens its reference string and supply divider and pulls READY low, and pawl_buffer opens its
+output stage and clamps VREF to VSS. CHOP high chops the balancing OTA at CLK divided as CDIV says; the
+clock logic is the one piece of logic in the reference.
+
 The datasheet, doc/datasheet.rst, gives the design, the pins and the electrical characteristics over
-the five corners with their curves. The reference has no logic: the trim code is static on its pins, so
-there is no logic bench, reset test or digital flow.
+the five corners with their curves.
 
 ## Ports
 
@@ -189,6 +194,8 @@ model/pawl_bridge.va from runs of single blocks at the corner, each swept from -
 | the buffer's offset, its supply slope and its noise | the buffer as a follower with 10 pF |
 | TAP's capacitance | pawl_trim at the chosen code, loaded by the buffer |
 | the loop's gain and poles, for the noise | the OTA's gain and the mirror's transconductance from the runs above |
+| the chopped OTA's offset, used while CHOP is high | pawl_ota alone and open, its input stepped from the offset above, chopped at 40 MHz / 16 by the clock logic under d_cosim, at -40, 27 and 85 C: the input at which OUT's average over whole periods holds still |
+| VREF's resistance to VSS, used while EN is low | the buffer with EN low and 10 uA pushed into VREF |
 
 No fitting run holds the core together with the OTA, nor the start-up. The bench then sweeps the model
 and the whole reference from -40 to 85 C at the code that the transistors choose at 27 C, at the
@@ -208,8 +215,11 @@ balancing loop's offset (the OTA and the pair of q1 and q2), 2.79 mV for the mir
 
 The planted faults are tests/faults/ota_inputs_swapped.patch (the OTA's inputs swapped, caught by the
 balancing loop's phase margin), tests/faults/string_on_diode_arm.patch (the trim string hung on A
-instead of P, caught by the model's agreement) and tests/faults/core_rd_count.patch (RD drawn with one
-unit too many, caught by LVS in the core's configuration).
+instead of P, caught by the model's agreement), tests/faults/output_chopper_straight.patch (the output
+chopper wired so that it never crosses, caught by the chop rows), tests/faults/clock_division_at_once.patch
+(PH taken from CDIV itself rather than from the division held at the wrap, caught by the clock logic's
+testbench) and tests/faults/core_rd_count.patch (RD drawn with one unit too many, caught by LVS in the
+core's configuration).
 
 The middle-arm tap was chosen by `make tap-sweep`, which moves units between RMA and RMB and records the
 box drift at tt in doc/tap_sweep.csv (schematic): RMA 10 units gives 22.4 ppm/C, against 36.5 and 25.5
@@ -240,7 +250,7 @@ Python (scripts/layout_png.py).
 On a machine with the tools below, two commands do all of it:
 
 ```
-make          # netlists the schematics, draws the two layouts, compiles the model and simulates every bench at tt
+make          # netlists the schematics, draws the two layouts, compiles the model, builds the clock logic for d_cosim and through the OpenROAD flow, and simulates the benches at tt
 make check    # installs the Python packages, runs the tests and the whole sign-off
 ```
 
@@ -249,8 +259,8 @@ The Python packages of requirements.txt are installed into a virtual environment
 it: the tests, the scripts, and the measurements that the benches call after each run.
 
 CI runs `bash .ci/run`, which installs with apt-get whatever is missing of make, patch, coreutils,
-python3 and python3-venv, checks that ngspice, xschem, Magic, Netgen, KLayout, signoff and the PDK are there, and calls
-`make check`.
+python3, python3-venv and iverilog, checks that ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Yosys,
+OpenROAD, signoff, the PDK and the OpenROAD flow in $FLOW_HOME are there, and calls `make check`.
 
 Four longer runs stay outside CI and keep their results in doc/. `make tap-sweep` moves the middle-arm
 tap at tt. `make crossings` runs every bench of the whole reference once at the 24 crossings of process,
@@ -268,6 +278,8 @@ each ngspice on one thread.
 | Magic | drawing the two layouts from layout/*.tcl; signoff also runs its DRC and extraction |
 | KLayout, Netgen | signoff's DRC and LVS of the drawn cells; KLayout's Python also draws the layout pictures |
 | the SKY130 PDK in $PDK_ROOT | device models, xschem symbols, Magic's device generators and rule decks |
+| Icarus Verilog (iverilog on Debian) | the clock logic's testbench, and the clock logic inside ngspice through d_cosim |
+| Yosys, OpenROAD and the OpenROAD flow in $FLOW_HOME | synthesis, placement and routing of the clock logic on sky130hd (`make flow`), and the routed netlist as SPICE (`make logic`) |
 | python3 with venv (python3-venv on Debian) | build/venv, which holds numpy and pytest for the measurements in pawl/, the scripts and the tests |
 
 ## Files
@@ -275,12 +287,14 @@ each ngspice on one thread.
 | path | contents |
 |---|---|
 | xschem/ | leaf cells, schematic and symbol, drawn in xschem with instance arrays for repeated units |
-| spice/ | pawl_ota and pawl_bridge, hand-written |
+| spice/ | pawl_ota, pawl_bridge and the clock logic's d_cosim definition, hand-written; build/flow/pawl_chop_clock.spice, the routed logic as transistors, is written by scripts/logic_spice.py |
 | benches/ | one ngspice deck a bench, the fixtures they share, and benches/blocks/ for single blocks |
 | pawl/ | the measurements (box drift, PSRR, settling, supply ramps in ramps.py, buffer loads in loads.py), the reading of schematics (schematic.py) and of drawn placement (placement.py), the model bench and its fits, and the trim search, with their tests in tests/ |
 | model/ | the Verilog-A model of the reference |
 | scripts/ | the tap sweep, the crossings and mismatch runs, the datasheet's curves and the layout pictures |
 | layout/ | the Magic Tcl scripts of pawl_bridge_core and pawl_ota_pair |
+| rtl/ | the clock logic, pawl_chop_clock.sv, and its wrapper for d_cosim |
+| flow/ | the OpenROAD flow's configuration, constraints, power grid and timing script for the clock logic |
 | signoff/ | the configuration of the whole reference, the two configurations of the drawn cells, the locked limits and the list of open items |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
 | doc/ | the datasheet and its curves, the design review, the design notes, the layout pictures, and the results of make tap-sweep, make crossings and make mismatch (tap_sweep.csv, crossings.csv, mismatch.csv) |
