@@ -1,5 +1,4 @@
 * supply and code pins ramp from zero in 10 us, drop out for 10 us at 100 us, and ramp again at 111 us
-.include ../build/flow/pawl_chop_clock.spice
 .include code.spice
 * the clock logic as routed, made by make logic
 .include ../build/flow/pawl_chop_clock.spice

@@ -1,5 +1,4 @@
 * a steady supply through its source resistance, code pins at CMOS levels
-.include ../build/flow/pawl_chop_clock.spice
 .include code.spice
 * the clock logic as routed, made by make logic
 .include ../build/flow/pawl_chop_clock.spice

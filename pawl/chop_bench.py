@@ -7,6 +7,7 @@ pawl_chop's output and the pair's + gate, in a copy of pawl_ota that only this b
 
 import os
 import re
+import sys
 
 from . import MeasurementError, run
 from . import chopping, cosim, logic_current, settling
@@ -118,11 +119,16 @@ def main():
     edges = periods(waveform, vdd, RIPPLE_WINDOW)
     vref = waveform.vector("v(vref)")
     ripple = chopping.ripple(waveform.scale, vref, edges)
-    settle, _ = settling.settle(waveform.scale, vref, 0.0, float(edges[-1]), level=1.0)
-
     figures = [("offset_gain", abs(gain)), ("offset_gain_unchopped", unchopped), ("vref_plus_v", found[1]),
-               ("vref_minus_v", found[-1]), ("ripple_mv_pp", ripple * 1e3), ("settle_us", settle),
-               ("idd_analog_ua", idd * 1e6)]
+               ("vref_minus_v", found[-1]), ("ripple_mv_pp", ripple * 1e3), ("idd_analog_ua", idd * 1e6)]
+
+    # an output that never settles prints no settling figure, so that row fails unmeasured while the
+    # others keep their figures
+    try:
+        settle, _ = settling.settle(waveform.scale, vref, 0.0, float(edges[-1]), level=1.0)
+        figures.append(("settle_us", settle))
+    except MeasurementError as error:
+        print(f"pawl.chop_bench: settle_us not printed: {error}", file=sys.stderr)
 
     # the clock logic's own draw at transistor level, since under d_cosim it takes nothing from VDD; the
     # supply row is the typical corner's alone, so this run of about four minutes is made there only
