@@ -269,6 +269,17 @@ Spread blamed on the buffer
    all three, the loop's offset first. With the loop in place and 16 independent draws with the means
    removed, the same groups gave 3.99, 2.97, 2.97 and 0.90 mV.
 
+Chopped OTA's offset rectified in a follower
+   The chopped OTA's block run first closed the OTA on itself through a level shift, so that OUT sat at
+   NGATE's level, and read the offset from OUT's average. It gave 2.4 mV at -40 C (tt), against 0.16 mV
+   with the choppers parked. OUT carries a triangle of about 30 mV pp at the chopping frequency, and
+   fed straight back to the input it is demodulated by the choppers into a DC error of the run's own
+   making. The run now leaves the OTA open: the operating point at the swept offset puts OUT at NGATE
+   with the choppers parked, the input then steps by 0 and by 0.5 mV as chopping starts, and the
+   offset is the input at which OUT's average over whole periods holds still. This gives 0.46 mV at
+   27 C, and the chop bench's VREF chopped lies 2.5 mV below the unchopped one, as 0.46 mV times the
+   offset gain of about 5.3 predicts.
+
 Supply ramps, loads and drawable devices
 ----------------------------------------
 

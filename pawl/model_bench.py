@@ -39,7 +39,7 @@ CHOP_RUN = 8e-6
 CHOP_WINDOW = (1e-6, 8e-6)
 CHOP_STEP = 0.5e-3
 # pushed into VREF with EN low to read the hold device's resistance
-OFF_PUSH = 10e-6
+OFF_PUSH = 1e-6
 # OUT parked at the swept offset against NGATE: the swept crossing's step times the OTA's gain
 PARKED_AGREEMENT = 0.05
 # each held drain of the mirror, its holding source and its own device

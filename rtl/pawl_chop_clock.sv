@@ -42,9 +42,13 @@ module pawl_chop_clock (
     // glitch on a late or metastable select, and one register is enough for the asynchronous cdiv
     assign wrap = count[4] | ~run;
 
-    always_ff @(negedge wrap)
-        select <= cdiv;
+    // cleared while the request is low, so that with chopping off no register is left without a
+    // defined state; the request rises two clk periods before run, so the clear never meets the capture
+    always_ff @(negedge wrap or negedge request)
+        if (!request) select <= 2'b00;
+        else select <= cdiv;
 
-    assign ph = select[1] ? (select[0] ? count[4] : count[3]) : (select[0] ? count[2] : count[1]);
+    // the request gates ph, so that ph falls with it before the clear can move the select
+    assign ph = request & (select[1] ? (select[0] ? count[4] : count[3]) : (select[0] ? count[2] : count[1]));
 
 endmodule

@@ -195,7 +195,7 @@ model/pawl_bridge.va from runs of single blocks at the corner, each swept from -
 | TAP's capacitance | pawl_trim at the chosen code, loaded by the buffer |
 | the loop's gain and poles, for the noise | the OTA's gain and the mirror's transconductance from the runs above |
 | the chopped OTA's offset, used while CHOP is high | pawl_ota alone and open, its input stepped from the offset above, chopped at 40 MHz / 16 by the clock logic under d_cosim, at -40, 27 and 85 C: the input at which OUT's average over whole periods holds still |
-| VREF's resistance to VSS, used while EN is low | the buffer with EN low and 10 uA pushed into VREF |
+| VREF's resistance to VSS, used while EN is low | the buffer with EN low and 1 uA pushed into VREF |
 
 No fitting run holds the core together with the OTA, nor the start-up. The bench then sweeps the model
 and the whole reference from -40 to 85 C at the code that the transistors choose at 27 C, at the
