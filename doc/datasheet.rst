@@ -128,9 +128,26 @@ Pins
      - input
      - trim code, CMOS levels, static. TRIM0 is the LSB, a higher code gives a higher VREF, and code 8 is
        the middle
+   * - EN
+     - input
+     - CMOS levels. High: on. Low: every branch off, VREF pulled to VSS, the start-up re-armed
+   * - CHOP
+     - input
+     - CMOS levels. High: the balancing OTA is chopped at CLK's division. Low: the choppers rest in phase
+       0 and CLK is ignored
+   * - CLK
+     - input
+     - 4 to 80 MHz, CMOS levels, used only while CHOP and EN are high
+   * - CDIV0, CDIV1
+     - input
+     - static; the chopping frequency is CLK / 4 (00), 8 (CDIV0 high), 16 (CDIV1 high) or 32 (both high),
+       and must lie between 1 and 2.5 MHz: CLK 4 to 10, 8 to 20, 16 to 40 or 32 to 80 MHz
    * - VREF
      - output
      - 1.00 V after trim; stable from an open pin to 50 pF outside, from 10 uA sunk to 100 uA sourced
+
+The specification's rows are signed off with EN high and CHOP low, so the reference needs no clock. CHOP
+high is a mode of the project's own, with the rows of Chopping below.
 
 Runs
 ----
@@ -151,7 +168,9 @@ spice/pawl_bridge.spice between the blocks. "core and pair extracted" below mean
      - ``signoff sim signoff/pawl_bridge.toml drift noise psrr trim startup ramps buffer_loads supply
        ota_loop buffer_loop middle_arm model trim_search --corner tt,slow_cold,slow_hot,fast_hot,fs_hot -j
        5 --out build/datasheet/table``
-     - core and pair extracted. model and trim_search also run the Verilog-A model
+     - core and pair extracted. model and trim_search also run the Verilog-A model. Made on the circuit
+       before EN and the choppers were added; run S on the present circuit repeats its figures within
+       0.2 nV/rtHz, 0.1 dB, 0.1 degree and 0.1 us, and the model's within 0.01 mV
    * - U
      - ``signoff sim signoff/pawl_bridge.toml mismatch --corner tt -j 5 --out build/datasheet/sigma``, the
        30 fixed seeds of the row untrimmed_sigma
@@ -160,8 +179,11 @@ spice/pawl_bridge.spice between the blocks. "core and pair extracted" below mean
      - ``make datasheet JOBS=5``: scripts/datasheet.py runs ``signoff sim signoff/pawl_bridge.toml BENCH
        --corner C -j 1 --out build/datasheet/C/BENCH`` for drift, psrr, model and trim_codes (with ``--at
        temp=27``) at the five corners, startup at tt and slow_cold, ramps at tt and fast_hot,
-       noise_spectrum at tt and fast_hot and trim_search at tt
-     - as T. The script stops if a run used the schematic of the core or the pair
+       noise_spectrum at tt and fast_hot and trim_search at tt, and now also power_down at tt and
+       slow_cold and chop_flicker at tt
+     - as T. The script stops if a run used the schematic of the core or the pair. Its last run was on
+       the circuit before EN and the choppers were added, so the curves of run D describe that
+       circuit; the two curves of the modes come from run S
    * - C
      - ``signoff sim signoff/pawl_bridge.toml drift --corner tt,fs_hot --at code=0,8,15 -j 4 --out
        build/datasheet/codes``
@@ -181,6 +203,17 @@ spice/pawl_bridge.spice between the blocks. "core and pair extracted" below mean
    * - L
      - ``signoff run signoff/pawl_bridge_core.toml`` and ``signoff run signoff/pawl_ota_pair.toml``
      - drawn layouts
+   * - S
+     - ``signoff run signoff/pawl_bridge.toml`` as ``.ci/run`` runs it, figures from its report
+       (build/signoff/pawl_bridge/report.json): power_down, chop, chop_mismatch, chop_flicker,
+       clock_logic and clock_flow
+     - core and pair extracted; the clock logic as routed, at transistor level, with CHOP low, and its
+       SystemVerilog under d_cosim with CHOP high
+   * - H
+     - ``signoff sim signoff/pawl_bridge.toml logic_current --corner tt``: the routed clock logic alone at
+       transistor level, at 40 MHz / 16, 32 MHz / 32 and 80 MHz / 32 and with CHOP low
+     - the flow's netlist before the division select was given its clear and PH its gate, which add no
+       gate at CLK's rate
 
 The locked corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high), slow_hot (ss,
 1.62 V, 85 C, res and cap high), fast_hot (ff, 1.98 V, 85 C, res and cap low) and fs_hot (fs, 1.62 V,
@@ -442,9 +475,10 @@ Sign-off
      - what it judges
      - verdict
    * - signoff/pawl_bridge.toml
-     - the lock, the twelve rows of the specification at their corners and the project's own eight
-       (ramps, start-up at low supply, buffer loads, trim path) at the five corners, core and pair
-       extracted, and two planted faults
+     - the lock, the twelve rows of the specification at their corners and the project's own (ramps,
+       start-up at low supply, buffer loads, trim path, model at the other supply and its noise,
+       power-down, chopping, the clock logic and its flow) at the corners they name, core and pair
+       extracted, and four planted faults
      - SIGNOFF PASS
    * - signoff/pawl_bridge_core.toml
      - DRC (KLayout and Magic), LVS, extraction, area and PTAT current of the drawn core, and one planted
@@ -469,6 +503,12 @@ Pending). The planted faults are these, each a patch that signoff applies to a c
    * - tests/faults/string_on_diode_arm.patch
      - the trim string hung on A in place of P, so VREF follows A's slope
      - model_agreement
+   * - tests/faults/output_chopper_straight.patch
+     - the output chopper wired so that it never crosses, so the chopped loop's sign turns every phase
+     - chop_ripple
+   * - tests/faults/clock_division_at_once.patch
+     - PH taken from CDIV itself in place of the division held at the wrap
+     - clock_logic_failures
    * - tests/faults/core_rd_count.patch
      - RD drawn with one unit too many
      - LVS (pawl_bridge_core.toml)
@@ -638,7 +678,7 @@ for 100 us, then high, then low for 200 ns, and in a second run raises EN as a 1
 1.0 V. The off current is the supply current averaged from 70 to 95% of the 100 us off period of the
 transient, so no branch is judged from an operating point. Wake-up is the time from EN rising (on the ramp,
 from the later of EN rising and VDD passing 1.62 V) until VREF stays within 1% of its final value.
-From run P:
+From run S:
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +752,7 @@ the pair's + gate, inside the chopped path, in a copy of pawl_ota that only the 
 is VREF's change, averaged over whole chopping periods, over the 6 mV injected, chopped at 2.5 MHz (40 MHz
 / 16). The same runs give the gain with the choppers still parked, from their operating point. The ripple
 is VREF's largest swing within one period at 1 MHz (32 MHz / 32) with 3 mV injected, after a 10 us supply
-ramp with CHOP high, and the settling is that ramp's, to 1%. From run H:
+ramp with CHOP high, and the settling is that ramp's, to 1%. From run S:
 
 .. list-table::
    :header-rows: 1
@@ -724,58 +764,58 @@ ramp with CHOP high, and the settling is that ramp's, to 1%. From run H:
      - settling
      - supply current, analog part
    * - tt
-     - CHOP_TT_GAIN
-     - CHOP_TT_PARKED
-     - CHOP_TT_RIPPLE
-     - CHOP_TT_SETTLE
-     - CHOP_TT_IDD
+     - 0.0011
+     - 5.25
+     - 0.23 mV
+     - 20.7 us
+     - 56.0 uA
    * - slow_cold
-     - CHOP_SC_GAIN
-     - CHOP_SC_PARKED
-     - CHOP_SC_RIPPLE
-     - CHOP_SC_SETTLE
-     - CHOP_SC_IDD
+     - 0.0017
+     - 5.25
+     - 0.17 mV
+     - 27.4 us
+     - 39.5 uA
    * - slow_hot
-     - CHOP_SH_GAIN
-     - CHOP_SH_PARKED
-     - CHOP_SH_RIPPLE
-     - CHOP_SH_SETTLE
-     - CHOP_SH_IDD
+     - 0.0063
+     - 5.20
+     - 0.17 mV
+     - 25.7 us
+     - 56.4 uA
    * - fast_hot
-     - CHOP_FH_GAIN
-     - CHOP_FH_PARKED
-     - CHOP_FH_RIPPLE
-     - CHOP_FH_SETTLE
-     - CHOP_FH_IDD
+     - 0.0015
+     - 5.26
+     - 0.32 mV
+     - 16.5 us
+     - 76.5 uA
    * - fs_hot
-     - CHOP_FS_GAIN
-     - CHOP_FS_PARKED
-     - CHOP_FS_RIPPLE
-     - CHOP_FS_SETTLE
-     - CHOP_FS_IDD
+     - 0.0038
+     - 5.22
+     - 0.27 mV
+     - 18.2 us
+     - 75.8 uA
 
 The rows are at most 0.5 V/V, 1 mV pp and 30 us at every corner (own rows).
 
 Under d_cosim the logic draws nothing from VDD, so at tt the bench adds the logic's current from a
 transistor-level run of its routed netlist (build/flow/pawl_chop_clock.spice, the kit's sky130_fd_sc_hd
-cells with their SPICE models): LOGIC_40 uA at 40 MHz / 16, for CHOP_IDD_TOTAL uA in all against the
+cells with their SPICE models): 3.15 uA at 40 MHz / 16, for 59.2 uA in all against the
 specification's 60 uA (chop.idd_ua). The logic's current grows with CLK, about 0.076 uA per MHz, and the
-logic_current bench (run H) gives LOGIC_32 uA at 32 MHz / 32, LOGIC_80 uA at 80 MHz / 32 and LOGIC_OFF
+logic_current bench (run H) gives 2.44 uA at 32 MHz / 32, 6.08 uA at 80 MHz / 32 and 0.19 nA
 with CLK running and CHOP low. With CHOP high the supply current at tt therefore stays within 60 uA for CLK
 up to about 52 MHz, and exceeds it above: at 80 MHz it is about 62 uA. With CHOP low it is 55.9 uA
 (supply bench).
 
 The chopper leaves a residual offset of its own, about 0.46 mV at the OTA's input at tt from its charge
 injection (model bench, chopped OTA block run), so VREF with CHOP high sits about 2.5 mV below VREF with
-CHOP low at the same code (chop.vref_plus_v, run H, against trim.vout_v). The trim code is chosen in the
+CHOP low at the same code (chop.vref_plus_v, run S, against trim.vout_v). The trim code is chosen in the
 mode in which the reference will be used. The chop_mismatch bench gives the spread before trim chopped:
-CHOP_SIGMA over 30 fixed seeds at tt (run U2), against 0.56% unchopped.
+0.42% over 30 fixed seeds at tt (run S).
 
 **Noise.** The chop_flicker bench runs the chopped OTA alone, as a follower with its real loads. A .noise
 run at its operating point sizes the flicker of the pair and of the load mirror at 1 kHz, and the same
 seeded PWL records of that noise then drive about 2 ms of transient with CHOP low and with CHOP high. The
-OTA's input-referred noise at 1 kHz falls from FLICKER_LOW to FLICKER_HIGH nV/rtHz, FLICKER_DB dB (own row at
-least 10 dB, run H).
+OTA's input-referred noise at 1 kHz falls from 35.1 to 0.33 nV/rtHz, 40.5 dB (own row at
+least 10 dB, run S).
 
 Loads
 -----
@@ -1217,6 +1257,19 @@ Figures
    seeds at tt, extracted core and pair. Outline: run D, signoff sim trim_search --corner tt, 200
    samples of the model.
 
+.. figure:: datasheet_wake.png
+
+   VREF and EN through the power_down bench's 100 us off period and its 200 ns pulse, code 8, at tt and
+   slow_cold. Run S, power_down at tt and slow_cold, extracted core and pair, clock logic as routed,
+   drawn by scripts/datasheet.py (draw_wake) from that run's waveforms.
+
+.. figure:: datasheet_chop_noise.png
+
+   Input-referred flicker noise of the balancing OTA alone, CHOP low and CHOP high at 1 MHz, at tt.
+   Run S, chop_flicker at tt, extracted pair, schematic choppers and stages, drawn by
+   scripts/datasheet.py (draw_chop_noise) from that run's waveforms. Only the
+   pair's and the load mirror's flicker are injected, so the white noise is not shown.
+
 .. figure:: pawl_bridge_core.png
 
    Layout of pawl_bridge_core, 30618 um2 (run L, drawn layout). Picture from ``make pictures``.
@@ -1228,8 +1281,38 @@ Figures
 Logic
 -----
 
-The reference has no logic. The trim code is static on its four pins, so there is no logic bench, no
-reset test and no OpenROAD flow.
+The clock logic, rtl/pawl_chop_clock.sv, is synthesisable SystemVerilog, placed and routed by the OpenROAD
+flow on sky130_fd_sc_hd (``make flow``, flow/config.mk) with the Liberty corners ss at 100 C and 1.60 V
+(slow) and ff at -40 C and 1.95 V (fast). CLK is constrained at 100 MHz for margin over 80 MHz, CHOP, EN
+and CDIV are asynchronous, and no clock tree is built, since CLK drives only its two gates. It has 9
+registers: the request's two-stage synchroniser, the five stages of the ripple divider, two for the
+division select, cleared while the request is low, and no others. With CHOP or EN low every register is
+held cleared, PH is low and no clock edge passes the gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench.figure)
+     - value
+     - limit
+   * - testbench failures over every CDIV, CHOP and EN toggled across a CLK period, CDIV changed at any
+       point, CLK stopped (clock_logic.failures)
+     - 0 (59180 phases, 2295 restarts)
+     - 0
+   * - setup slack, slow and fast (clock_flow.setup_slack_ns)
+     - 4.191 ns (slow), 4.708 ns (fast)
+     - at least 0
+   * - hold slack, slow and fast (clock_flow.hold_slack_ns)
+     - 0.620 ns (slow), 0.189 ns (fast)
+     - at least 0
+   * - DRC and antenna violations of the routed block
+     - 0 and 0
+     - 0
+
+All from run S. ``make logic`` writes the routed netlist as SPICE through Yosys (build/flow/pawl_chop_clock.spice,
+scripts/logic_spice.py), with junctions for each device, and every bench with CHOP low simulates it at
+transistor level. Benches with CHOP high run the same SystemVerilog under d_cosim on Icarus, so no bench
+replaces the logic by ideal phases.
 
 Pending
 -------
@@ -1258,8 +1341,7 @@ sign-off run. What is not met:
      - at most 100 nV/rtHz
      - best 103.1 nV/rtHz at slow_cold, missed at every corner, run T
 
-signoff/pending also lists the parts of the second phase that are not built yet: the chopped OTA and its
-clock logic, power-down, the model built from block runs alone, and the layouts of the other leaves and
-of the whole macro.
+signoff/pending also lists the parts of the second phase that are not built yet: the layouts of the
+other leaves and of the whole macro.
 
 The attempts on PSRR and settling are recorded in doc/notes.rst.

@@ -268,7 +268,7 @@ clock_logic and clock_flow benches.
      - A gate at CLK opens only once CHOP and EN, synchronised, are high, and the divider is a ripple
        counter whose first stage alone runs at CLK. The routed netlist at transistor level draws 0.19 nA
        with CLK running and CHOP low, 2.44 uA at 32 MHz / 32 and 3.12 uA at 40 MHz / 16; the chop bench
-       adds it to the analog part for 59.2 uA at 40 MHz / 16 against 60. At 80 MHz / 32 the logic draws
+       adds 3.15 uA to the analog part's 56.0 uA for 59.2 uA at 40 MHz / 16 against 60 (run S). At 80 MHz / 32 the logic draws
        6.08 uA, about 62 uA in all, so the datasheet limits CLK to about 52 MHz where the supply current
        matters. With CHOP low the supply bench gives 55.9 uA.
      - chop.idd_ua at tt (own row); supply at tt with CHOP low; logic_current at tt, no row
@@ -276,8 +276,8 @@ clock_logic and clock_flow benches.
      - Chopping below 1 MHz leaves millivolts of ripple at VREF.
      - certain
      - Agreed. CDIV divides CLK by 4, 8, 16 or 32, and the README and the datasheet list the CLK and CDIV
-       pairs that give 1 to 2.5 MHz. With 3 mV inside the chopped path the ripple at 1 MHz is RIPPLE_RANGE
-       mV pp over the corners, and the offset gain at 2.5 MHz is at most GAIN_MAX V/V against about 5.2
+       pairs that give 1 to 2.5 MHz. With 3 mV inside the chopped path the ripple at 1 MHz is 0.17 to 0.32
+       mV pp over the corners, and the offset gain at 2.5 MHz is at most 0.0063 V/V against about 5.2
        with the choppers parked.
      - chop at every corner (own rows)
    * - R30

@@ -413,6 +413,17 @@ Logic current never reached a figure
    over four whole PH periods, with gear, trtol=1, ``numdgt=16`` and a 0.05 ns step, within 1% of a 0.02
    ns step at 40 MHz / 16 (3.12 against 3.14 uA at tt).
 
+DC sweeps thrown off their branch by the division select
+   With the routed logic in place, the drift bench gave 8080 ppm/C at slow_cold and slow_hot. The
+   division select's two registers had no clear, so in a DC sweep their latches sat at either state and
+   flipped from one temperature to the next. Newton then failed at each point, gmin stepping began
+   again from nothing, and at -25 C it found a solution with VREF at 0 V, after which the sweep stayed
+   on a branch with P 8 mV higher. The select is now cleared while the request is low, so every register
+   of the logic is held in a defined state with chopping off, and drift at slow_cold is back at 25.67
+   ppm/C. Clearing the select made PH rise for an instant as chopping stopped (clock_logic: 547
+   failures), since the select could move before the count was cleared; PH is now gated by the
+   request itself and the bench finds no failure.
+
 Chopping
 --------
 

@@ -249,7 +249,7 @@ def draw_startup(runs):
     save(fig, "datasheet_startup.png")
 
 
-def draw_wake(runs):
+def draw_wake(runs, source="signoff sim power_down --corner tt and slow_cold"):
     fig, axes = figure("Wake-up: EN low for 100 us, then a 200 ns low pulse, code 8")
     for index, corner in enumerate(("tt", "slow_cold")):
         time, vref, enable = wave(written(runs["power_down", corner], "power_down", "power_down_steady.data"),
@@ -260,11 +260,11 @@ def draw_wake(runs):
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
     axes.legend(fontsize=8)
-    caption(axes, "signoff sim power_down --corner tt and slow_cold, extracted core and pair, clock logic as routed")
+    caption(axes, f"{source}, extracted core and pair, clock logic as routed")
     save(fig, "datasheet_wake.png")
 
 
-def draw_chop_noise(runs):
+def draw_chop_noise(runs, source="signoff sim chop_flicker --corner tt"):
     fig, axes = figure("Balancing OTA's input-referred flicker noise, chopping off and on, tt")
     for index, (name, label) in enumerate((("chop_low", "CHOP low"), ("chop_high", "CHOP high, 1 MHz"))):
         time, out = wave(written(runs["chop_flicker", "tt"], "chop_flicker", f"{name}.data"), "time", "v(out)")
@@ -278,7 +278,7 @@ def draw_chop_noise(runs):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise (nV/rtHz)")
     axes.legend(fontsize=8)
-    caption(axes, "signoff sim chop_flicker --corner tt: the chopped OTA alone as a follower, the pair's and the load "
+    caption(axes, f"{source}: the chopped OTA alone as a follower, the pair's and the load "
             "mirror's flicker injected as seeded records, 2 ms of output; schematic OTA stages and choppers, "
             "extracted pair")
     save(fig, "datasheet_chop_noise.png")

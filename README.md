@@ -122,6 +122,19 @@ The project's own rows, in signoff/pawl_bridge.toml, run at the same five corner
 | resistance of the selected tree path at the corner's own temperature (trim_path) | at most 150 kOhm | 110.0 kOhm | slow_hot | trim |
 | model against transistors, -40 to 85 C, at the other end of the supply range (model_agreement_other_vdd) | at most 2 mV | 0.51 mV | fs_hot | model |
 | model's spot noise at 100 kHz over the transistors' (model_noise) | within 15% either way | +9.9% | slow_hot | model |
+| supply current with EN low, from a transient (off_current) | at most 1 uA | 0.158 uA | fs_hot | power_down |
+| VREF 10 us after EN falls (off_output) | at most 10 mV | under 1 uV | every corner | power_down |
+| wake to 1% from EN rising, after 100 us and 200 ns off and on a 100 us ramp (wake) | at most 30 us | 20.3 us | slow_cold, 100 us off | power_down |
+| VREF's highest value over final after EN rises (wake_overshoot) | at most 1% | 0.69% | slow_cold, ramp | power_down |
+| VREF's change over a 3 mV offset inside the chopped path, 40 MHz / 16 (chop_offset_gain) | at most 0.5 V/V | 0.0063 V/V | slow_hot | chop |
+| VREF's swing within a chopping period, 32 MHz / 32 (chop_ripple) | at most 1 mV pp | 0.32 mV pp | fast_hot | chop |
+| settling from the start of a 10 us ramp, CHOP high (chop_settling) | at most 30 us | 27.4 us | slow_cold | chop |
+| supply current chopped at 40 MHz / 16 with the logic's current (chop_supply_current) | at most 60 uA at tt | 59.2 uA | tt | chop |
+| mismatch sigma before trim, chopped, 30 seeds (chop_untrimmed_sigma) | at most 0.5% | 0.42% | tt | chop_mismatch |
+| OTA's input-referred flicker at 1 kHz, CHOP low over high (chop_flicker_reduction) | at least 10 dB | FLICK_DB | tt | chop_flicker |
+| clock logic testbench failures (clock_logic_failures) | 0 | 0 over 59180 phases and 2295 restarts | | clock_logic |
+| setup and hold slack of the routed clock logic, slow and fast (clock_setup_slack, clock_hold_slack) | at least 0 | 4.19 ns and 0.189 ns | slow, fast | clock_flow |
+| DRC and antenna violations of the routed clock logic, registers with no clock (clock_drc, clock_antennas, clock_unclocked_registers) | 0 | 0, 0 and 0 | | clock_flow |
 
 Figures printed beside the rows, from the same runs:
 
@@ -137,6 +150,11 @@ Figures printed beside the rows, from the same runs:
 | largest current that the buffer sinks | 11.5 uA | slow_cold | buffer_loads |
 | DC line regulation, 1.62 to 1.98 V | 0.46 to 2.33 mV/V | slow_cold to fs_hot | psrr |
 | supply current during operation | 39.4 to 76.2 uA | slow_cold to fast_hot | supply |
+| supply current chopped at 40 MHz / 16, the analog part | 39.5 to 76.5 uA | slow_cold to fast_hot | chop |
+| offset gain with the choppers parked, the same source | 5.20 to 5.26 V/V | every corner | chop |
+| VREF chopped, no mismatch, code 8 | 0.9943 to 0.9982 V, 2.3 to 3.5 mV under VREF unchopped after power-up (startup bench) | slow_hot to tt | chop |
+| the clock logic's own current, routed netlist at transistor level | 0.19 nA with CHOP low, 2.44, 3.12 and 6.08 uA at 32 MHz / 32, 40 MHz / 16 and 80 MHz / 32 | tt | logic_current (outside CI) |
+| the chopped OTA's residual offset at its input, model bench | 0.45 to 0.51 mV | every corner | model |
 
 ## Conditions of use
 
