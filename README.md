@@ -131,7 +131,7 @@ The project's own rows, in signoff/pawl_bridge.toml, run at the same five corner
 | settling from the start of a 10 us ramp, CHOP high (chop_settling) | at most 30 us | 27.4 us | slow_cold | chop |
 | supply current chopped at 40 MHz / 16 with the logic's current (chop_supply_current) | at most 60 uA at tt | 59.2 uA | tt | chop |
 | mismatch sigma before trim, chopped, 30 seeds (chop_untrimmed_sigma) | at most 0.5% | 0.42% | tt | chop_mismatch |
-| OTA's input-referred flicker at 1 kHz, CHOP low over high (chop_flicker_reduction) | at least 10 dB | FLICK_DB | tt | chop_flicker |
+| OTA's input-referred flicker at 1 kHz, CHOP low over high (chop_flicker_reduction) | at least 10 dB | 40.5 dB | tt | chop_flicker |
 | clock logic testbench failures (clock_logic_failures) | 0 | 0 over 59180 phases and 2295 restarts | | clock_logic |
 | setup and hold slack of the routed clock logic, slow and fast (clock_setup_slack, clock_hold_slack) | at least 0 | 4.19 ns and 0.189 ns | slow, fast | clock_flow |
 | DRC and antenna violations of the routed clock logic, registers with no clock (clock_drc, clock_antennas, clock_unclocked_registers) | 0 | 0, 0 and 0 | | clock_flow |
