@@ -478,7 +478,7 @@ Sign-off
      - the lock, the twelve rows of the specification at their corners and the project's own (ramps,
        start-up at low supply, buffer loads, trim path, model at the other supply and its noise,
        power-down, chopping, the clock logic and its flow) at the corners they name, core and pair
-       extracted, and four planted faults
+       extracted, and four planted faults, one of them open
      - SIGNOFF PASS
    * - signoff/pawl_bridge_core.toml
      - DRC (KLayout and Magic), LVS, extraction, area and PTAT current of the drawn core, and one planted
@@ -505,7 +505,8 @@ Pending). The planted faults are these, each a patch that signoff applies to a c
      - model_agreement
    * - tests/faults/output_chopper_straight.patch
      - the output chopper wired so that it never crosses, so the chopped loop's sign turns every phase
-     - chop_ripple
+     - chop_ripple at tt, fast_hot and fs_hot; open at slow_cold, where the bench stops on a short
+       chopping phase (signoff/pending)
    * - tests/faults/clock_division_at_once.patch
      - PH taken from CDIV itself in place of the division held at the wrap
      - clock_logic_failures
@@ -1341,7 +1342,8 @@ sign-off run. What is not met:
      - at most 100 nV/rtHz
      - best 103.1 nV/rtHz at slow_cold, missed at every corner, run T
 
-signoff/pending also lists the parts of the second phase that are not built yet: the layouts of the
+signoff/pending also lists the planted chopper fault, caught at three corners and stopped at
+slow_cold (doc/notes.rst), and the parts of the second phase that are not built yet: the layouts of the
 other leaves and of the whole macro.
 
 The attempts on PSRR and settling are recorded in doc/notes.rst.

@@ -444,6 +444,15 @@ Flicker bench over its time
    nV/rtHz), and the unchopped one (27.5 and 35.1 nV/rtHz) lies near the 29.5 nV/rtHz that the pair's
    and the load's flicker from .noise add up to.
 
+Planted chopper fault not counted at slow_cold
+   The sign-off run's copy with tests/faults/output_chopper_straight.patch gave chop_ripple 1.71, 2.33
+   and 1.84 mV pp at tt, fast_hot and fs_hot and 0.0025 mV at slow_hot, where VREF had collapsed to 0 V,
+   and offset gains of 65 to 120 V/V. At slow_cold the bench stopped on the offset run: one high phase
+   of PH lasted 175 ns, seven CLK periods in place of eight, as VREF fell from 1.11 V to 0 V, and the
+   bench refuses a window whose chopping periods differ by more than 1%. A row with no value at one
+   corner is an error rather than a catch, so the fault stays open in signoff/pending until the short
+   phase is explained. The unfaulted circuit gives equal periods at every corner.
+
 Tool facts
 ----------
 

@@ -234,7 +234,8 @@ balancing loop's offset (the OTA and the pair of q1 and q2), 2.79 mV for the mir
 The planted faults are tests/faults/ota_inputs_swapped.patch (the OTA's inputs swapped, caught by the
 balancing loop's phase margin), tests/faults/string_on_diode_arm.patch (the trim string hung on A
 instead of P, caught by the model's agreement), tests/faults/output_chopper_straight.patch (the output
-chopper wired so that it never crosses, caught by the chop rows), tests/faults/clock_division_at_once.patch
+chopper wired so that it never crosses, which the ripple row catches at tt, fast_hot and fs_hot but
+which stops the chop bench at slow_cold, so it is open in signoff/pending), tests/faults/clock_division_at_once.patch
 (PH taken from CDIV itself rather than from the division held at the wrap, caught by the clock logic's
 testbench) and tests/faults/core_rd_count.patch (RD drawn with one unit too many, caught by LVS in the
 core's configuration).
