@@ -193,6 +193,13 @@ ran seven benches once at the 24 crossings of process, supply, temperature and p
 extracted (doc/crossings.csv), 624 figures, none missed and none failed, with a worst drift of 30.5
 ppm/C (fs, 1.62 V, res high) and PSRR of 43.1 dB (fs, 1.62 V, 85 C, res high).
 
+The last full run of `.ci/run` on a clean clone, on 8 cores, took about 62 minutes to the end of
+signoff/pawl_bridge.toml (from 02:42 to 03:45 by its log), twice the 30 minutes that CI aims at; its
+planted faults took 1009 s of it, and the 30 chopped mismatch samples take about 50 CPU minutes. It
+stopped there, on the chopper fault that signoff/pending now lists, so the two drawn cells'
+configurations ran after it by hand (`signoff run signoff/pawl_bridge_core.toml` and
+`signoff run signoff/pawl_ota_pair.toml`), and `.ci/run` has not yet been run again with that row.
+
 Every configuration is run whole by CI: signoff/pawl_bridge.toml (the specification's rows and the
 project's own at the five corners, the model and the planted faults), signoff/pawl_bridge_core.toml and
 signoff/pawl_ota_pair.toml (DRC with KLayout and Magic, LVS and extraction of each drawn cell, and its
