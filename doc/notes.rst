@@ -451,7 +451,11 @@ Planted chopper fault not counted at slow_cold
    of PH lasted 175 ns, seven CLK periods in place of eight, as VREF fell from 1.11 V to 0 V, and the
    bench refuses a window whose chopping periods differ by more than 1%. A row with no value at one
    corner is an error rather than a catch, so the fault stays open in signoff/pending until the short
-   phase is explained. The unfaulted circuit gives equal periods at every corner.
+   phase is explained. A rerun of the same deck, with CLK, EN, CHOP and VDD saved, gave the same short
+   phase at 16.35 us while CLK at the pin kept every 25 ns period and EN, CHOP and VDD stayed at 1.62 V.
+   The logic under d_cosim therefore gained one CLK edge. One explanation, not yet confirmed, is an
+   edge passed to Icarus at a time step that ngspice then rejected, since Icarus cannot be rewound.
+   The unfaulted circuit gives equal periods at every corner.
 
 Tool facts
 ----------
