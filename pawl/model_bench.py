@@ -296,17 +296,22 @@ def mirror(bench, arm, vdd, name, celsius=CELSIUS):
     return {key: np.array(value) for key, value in found.items()}
 
 
+def ota_loads(vdd):
+    """KICK and OUT's loads for the OTA alone, as the start-up and the mirror leave them."""
+    return ["* KICK low, as the start-up leaves it",
+            "rkick kick 0 100k",
+            "* the mirror's input device and its source resistor on OUT",
+            f"xload pbias out ns 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 {JUNCTIONS} mult=1 m=1",
+            "xrs 0 ns 0 sky130_fd_pr__res_high_po W=1.41 L=435 mult=1 m=1",
+            f"vpbias pbias 0 {vdd - 0.75:.3f}", "cwngate out 0 20f"]
+
+
 def ota_sweeps(bench, arm, bias, vdd, name, sweeps, celsius):
     lines = [f"vsupply vdd 0 {vdd}",
              "xota vdd 0 pbias2 inp inm out kick ph pawl_ota", "* choppers parked in phase 0", "rph ph 0 1k",
              "vpbias2 pbias2_held 0 1", "rpbias2 pbias2_held pbias2 10k",
              "vinp inp 0 0.6", "vdiff inp inm 0",
-             "* KICK low, as the start-up leaves it",
-             "rkick kick 0 100k",
-             "* the mirror's input device and its source resistor on OUT",
-             f"xload pbias out ns 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 {JUNCTIONS} mult=1 m=1",
-             "xrs 0 ns 0 sky130_fd_pr__res_high_po W=1.41 L=435 mult=1 m=1",
-             f"vpbias pbias 0 {vdd - 0.75:.3f}", "cwngate out 0 20f", "", ".control", SAVE.strip()]
+             *ota_loads(vdd), "", ".control", SAVE.strip()]
     for index, temperature in enumerate(celsius):
         lines += [f"option temp={temperature:g}",
                   f"alter vinp dc = {arm['x'][index]:.6f}", f"alter vpbias2 dc = {bias['pbias2'][index]:.6f}",
@@ -364,10 +369,7 @@ def ota_chopped_run(bench, arm, bias, swept, vdd, name, temperature, step):
              f"vcdiv1 cdiv1_drive 0 {vdd * cdiv1}", "rcdiv1 cdiv1_drive cdiv1 1k",
              f"vpbias2 pbias2_held 0 {pbias2:.6f}", "rpbias2 pbias2_held pbias2 10k",
              f"vinp inp 0 {x:.6f}", f"vinm inm 0 pwl(0 {start:.7f} 0.2u {start:.7f} 0.25u {start - step:.7f})",
-             "rkick kick 0 100k",
-             f"xload pbias out ns 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 {JUNCTIONS} mult=1 m=1",
-             "xrs 0 ns 0 sky130_fd_pr__res_high_po W=1.41 L=435 mult=1 m=1",
-             f"vpbias pbias 0 {vdd - 0.75:.3f}", "cwngate out 0 20f", "",
+             *ota_loads(vdd), "",
              ".control", f"option temp={temperature:g}", SAVE.strip(), "save v(out) v(ph)",
              f"tran {1 / CHOP_CLOCK / 20:.4g} {CHOP_RUN:g} 0 {1 / CHOP_CLOCK / 4:.4g}",
              f"wrdata {name}.data v(out) v(ph)", ".endc"]
