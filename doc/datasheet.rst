@@ -171,10 +171,6 @@ spice/pawl_bridge.spice between the blocks. "core and pair extracted" below mean
      - core and pair extracted. model and trim_search also run the Verilog-A model. Made on the circuit
        before EN and the choppers were added; run S on the present circuit repeats its figures within
        0.2 nV/rtHz, 0.1 dB, 0.1 degree and 0.1 us, and the model's within 0.01 mV
-   * - U
-     - ``signoff sim signoff/pawl_bridge.toml mismatch --corner tt -j 5 --out build/datasheet/sigma``, the
-       30 fixed seeds of the row untrimmed_sigma
-     - core and pair extracted
    * - D
      - ``make datasheet JOBS=5``: scripts/datasheet.py runs ``signoff sim signoff/pawl_bridge.toml BENCH
        --corner C -j 1 --out build/datasheet/C/BENCH`` for drift, psrr, model and trim_codes (with ``--at
@@ -190,7 +186,7 @@ spice/pawl_bridge.spice between the blocks. "core and pair extracted" below mean
      - core and pair extracted
    * - M
      - ``make mismatch``: the trim bench over 200 fixed seeds at tt, kept in doc/mismatch.csv
-     - core and pair extracted
+     - core and pair extracted, on the circuit before EN and the choppers were added
    * - X
      - ``make crossings``: seven benches (drift, noise, psrr, trim, startup, ota_loop, buffer_loop) once
        at 24 crossings of process, supply, temperature and passives, kept in doc/crossings.csv
@@ -205,8 +201,8 @@ spice/pawl_bridge.spice between the blocks. "core and pair extracted" below mean
      - drawn layouts
    * - S
      - ``signoff run signoff/pawl_bridge.toml`` as ``.ci/run`` runs it, figures from its report
-       (build/signoff/pawl_bridge/report.json): power_down, chop, chop_mismatch, chop_flicker,
-       clock_logic and clock_flow
+       (build/signoff/pawl_bridge/report.json): mismatch (the row untrimmed_sigma, 30 fixed seeds at
+       tt), power_down, chop, chop_mismatch, chop_flicker, clock_logic and clock_flow
      - core and pair extracted; the clock logic as routed, at transistor level, with CHOP low, and its
        SystemVerilog under d_cosim with CHOP high
    * - H
@@ -449,10 +445,10 @@ Least, typical (tt) and greatest value over the five locked corners, with the co
      - signoff sim trim_search --corner C (model), with the 64-draw search
    * - mismatch sigma of VREF before trim, 30 seeds at tt (mismatch.vout_v)
      -
-     - 0.56%
+     - 0.75%
      -
      - at most 1.5%
-     - U
+     - S
    * - mismatch sigma of VREF before and after trim, 200 seeds at tt
      -
      - 0.575% and 0.169%
@@ -1161,9 +1157,9 @@ samples, with the other terms at nominal, the spreads give these sigmas at VREF 
 
 The root sum of their squares at tt is 6.40 mV against 6.33 mV for all terms together. The loop's
 offset leads, then the mirror's ratios and the buffer. Run M is the trim bench over 200 fixed seeds at
-tt on the present circuit, with the core and the pair extracted (``make mismatch``, 607 s with three
-jobs). All 200 of its runs are good, and their chosen codes are 5 (1 sample), 6 (15), 7 (51), 8 (81),
-9 (44), 10 (6) and 11 (2).
+tt on the circuit before EN and the choppers were added, with the core and the pair extracted (``make
+mismatch``, 607 s with three jobs). All 200 of its runs are good, and their chosen codes are 5 (1
+sample), 6 (15), 7 (51), 8 (81), 9 (44), 10 (6) and 11 (2).
 
 Crossings
 ---------
@@ -1318,7 +1314,7 @@ replaces the logic by ideal phases.
 Pending
 -------
 
-Every row of the specification and every row of the project's own is met in runs T and U as in the
+Every row of the specification and every row of the project's own is met in runs T and S as in the
 sign-off run. What is not met:
 
 .. list-table::

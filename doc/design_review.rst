@@ -229,7 +229,8 @@ clock_logic and clock_flow benches.
        blocks alone (pnp and core units, the mirror, the OTA at its draw's bias, the buffer, each block
        run with a seed of its own) and prints the sigma before and after trim at both ends of its 95%
        interval: 0.63% (0.54 to 0.77%) and 0.171% (0.170 to 0.181%) at tt. The 200 transistor samples of
-       doc/mismatch.csv, rerun on the present circuit, give 0.575% and 0.169%.
+       doc/mismatch.csv, run on the circuit before EN and the choppers were added, give 0.575% and
+       0.169%.
      - trim_search at every corner; make mismatch
    * - R25
      - The drift measurement gave 0 ppm/C for a sweep of two points, the settling measurement 0 us for a

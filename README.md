@@ -96,7 +96,7 @@ the same netlists (run T of doc/datasheet.rst).
 | spot noise at 100 kHz | at most 200 nV/rtHz | 172.8 nV/rtHz | fast_hot | met |
 | PSRR at 10 kHz, 10 pF | at least 40 dB | 41.0 dB | slow_cold | met |
 | VREF at 27 C, code chosen at 27 C | 0.995 to 1.005 V | 1.0014 V | fs_hot | met |
-| mismatch sigma before trim, 30 seeds | at most 1.5% | 0.56% | tt | met |
+| mismatch sigma before trim, 30 seeds | at most 1.5% | 0.75% | tt | met |
 | settling to 99% from the start of a 10 us ramp, first start and after a 10 us dropout | at most 30 us | 27.3 us | slow_cold | met |
 | balancing loop phase margin | at least 50 deg | 70.4 deg | fs_hot | met |
 | buffer phase margin, 10 pF | at least 50 deg | 65.0 deg | fs_hot | met |
@@ -185,9 +185,9 @@ recommended. A load step of 0 to 50 uA with 10 pF dips VREF by up to 66 mV, and 
 1 mV in 1.7 us.
 
 Two longer runs outside CI cover what the locked corners do not. `make mismatch` ran the trim bench over
-200 fixed seeds at tt on the present circuit (doc/mismatch.csv): VREF at code 8 has a sigma of 0.575%,
-the code chosen at 27 C runs from 5 to 11, and after trim the sigma is 0.169% and the worst sample
-0.294% from 1.00 V. `make crossings` was last run on the circuit as it stood before the start-up's
+200 fixed seeds at tt on the circuit before EN and the choppers were added (doc/mismatch.csv): VREF at
+code 8 has a sigma of 0.575%, the code chosen at 27 C runs from 5 to 11, and after trim the sigma is
+0.169% and the worst sample 0.294% from 1.00 V. `make crossings` was last run on the circuit as it stood before the start-up's
 supply threshold and the buffer's load stage were added, so its figures describe the earlier design: it
 ran seven benches once at the 24 crossings of process, supply, temperature and passives, core and pair
 extracted (doc/crossings.csv), 624 figures, none missed and none failed, with a worst drift of 30.5
