@@ -257,8 +257,8 @@ Trim search against the transistors
    of its own, because two decks with one seed give their first devices the same draws. At tt it gives
    0.63% before trim (0.54 to 0.77%) and 0.171% after, codes 5 to 10 and a largest deviation of 0.290%.
    The 200 transistor samples of ``make mismatch`` on the circuit before EN and the choppers were
-   added give 0.575% (0.524 to 0.638%) and 0.169%, codes 5 to 11 and 0.294%. More draws would narrow the interval only slowly: 250
-   draws would still leave 0.92 to 1.10 times.
+   added give 0.575% (0.524 to 0.638%) and 0.169%, codes 5 to 11 and 0.294%. More draws would narrow
+   the interval only slowly: 250 draws would still leave 0.92 to 1.10 times.
 
 Spread blamed on the buffer
    An earlier entry named the buffer's offset as the largest part of the spread. The trim search draws

@@ -88,7 +88,8 @@ low). In that run pawl_bridge_core and pawl_ota_pair are their extracted layouts
 pawl_mirror, pawl_ota_stages, pawl_startup, pawl_trim and pawl_buffer are their schematics, with the
 estimated wire loads of spice/pawl_bridge.spice between the blocks. The worst corner is named. The
 figures below are those of `signoff sim signoff/pawl_bridge.toml BENCH --corner C`, the same benches on
-the same netlists (run T of doc/datasheet.rst).
+the same netlists (run T of doc/datasheet.rst), except the mismatch sigma, which is the untrimmed_sigma
+figure of the sign-off run's own report (run S).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -187,11 +188,11 @@ recommended. A load step of 0 to 50 uA with 10 pF dips VREF by up to 66 mV, and 
 Two longer runs outside CI cover what the locked corners do not. `make mismatch` ran the trim bench over
 200 fixed seeds at tt on the circuit before EN and the choppers were added (doc/mismatch.csv): VREF at
 code 8 has a sigma of 0.575%, the code chosen at 27 C runs from 5 to 11, and after trim the sigma is
-0.169% and the worst sample 0.294% from 1.00 V. `make crossings` was last run on the circuit as it stood before the start-up's
-supply threshold and the buffer's load stage were added, so its figures describe the earlier design: it
-ran seven benches once at the 24 crossings of process, supply, temperature and passives, core and pair
-extracted (doc/crossings.csv), 624 figures, none missed and none failed, with a worst drift of 30.5
-ppm/C (fs, 1.62 V, res high) and PSRR of 43.1 dB (fs, 1.62 V, 85 C, res high).
+0.169% and the worst sample 0.294% from 1.00 V. `make crossings` was last run on the circuit as it stood
+before the start-up's supply threshold and the buffer's load stage were added, so its figures describe
+the earlier design: it ran seven benches once at the 24 crossings of process, supply, temperature and
+passives, core and pair extracted (doc/crossings.csv), 624 figures, none missed and none failed, with a
+worst drift of 30.5 ppm/C (fs, 1.62 V, res high) and PSRR of 43.1 dB (fs, 1.62 V, 85 C, res high).
 
 The last full run of `.ci/run` on a clean clone, on 8 cores, took about 62 minutes to the end of
 signoff/pawl_bridge.toml (from 02:42 to 03:45 by its log), twice the 30 minutes that CI aims at; its
